@@ -1,0 +1,43 @@
+# ferro-tune build and test
+
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/lna.toml
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lna_esd lna_cascode lna_bias lna_tank lna_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES := ac noise tran stability startup
+
+.PHONY: all netlists typical test sizing corners crossings clean
+
+all: netlists typical
+
+# netlist each leaf as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: design/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	@echo "netlisting $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# run the amplifier benches at typical
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+test: netlists
+	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) -m pytest -q tests
+
+sizing:
+	$(PYTHON) design/sizing/snpm.py --out doc/plots
+
+clean:
+	rm -rf build
