@@ -1,0 +1,46 @@
+ferro-tune ac bench: gain, peak, S11 and imbalance after trim
+.include $ROOT/design/models/coil_q15.spice
+.include $ROOT/design/models/rf_pad.spice
+.include $ROOT/design/lna_core.spice
+.include $ROOT/design/lna.spice
+.include $ROOT/benches/fixture.spice
+
+* supply
+vsupply supply 0 {vdd}
+
+* differential source, 50 ohm per side
+.param vin_cm=0
+vsrc_p src_p 0 dc {vin_cm} ac 0.5
+vsrc_n src_n 0 dc {vin_cm} ac 0.5 180
+rsrc_p src_p rfin_p 50
+rsrc_n src_n rfin_n 50
+
+.control
+.include $ROOT/benches/trim.ctl
+
+* operating conditions of the measurement
+op
+let vdd_v = v(supply)
+let temp_c = 27 + (v(thermometer) - 1) / 0.01
+print vdd_v temp_c
+
+* tester's sweep, 5 MHz steps, 5.2 GHz at index 100
+ac lin 201 4.7g 5.7g
+let gain = mag(v(out_p) - v(out_n)) / 0.5
+let gain_db = db(gain[100])
+let peak_mask = gain ge vecmax(gain)
+let peak_error_mhz = abs(vecmax(real(frequency) * peak_mask) - 5.2e9) / 1e6
+let peak_error_untrimmed_mhz = $trim_untrimmed / 1e6
+
+* differential reflection, 100 ohm, 5.15 to 5.35 GHz
+let gamma = 2 * (v(rfin_p) - v(rfin_n)) - 1
+let gamma_db = db(gamma)
+let s11_db = vecmax(gamma_db[90,130])
+
+* single-ended gains of the halves
+let half_p = db(mag(v(out_p)) / 0.5)
+let half_n = db(mag(v(out_n)) / 0.5)
+let imbalance_db = abs(half_p[100] - half_n[100])
+print gain_db peak_error_mhz peak_error_untrimmed_mhz s11_db imbalance_db
+.endc
+.end

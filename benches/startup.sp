@@ -1,0 +1,34 @@
+ferro-tune startup bench: supply ramp at the reset codes
+.include $ROOT/design/models/coil_q15.spice
+.include $ROOT/design/models/rf_pad.spice
+.include $ROOT/design/lna_core.spice
+.include $ROOT/design/lna.spice
+.include $ROOT/benches/fixture.spice
+
+* supply ramps from 0 to vdd in 10 us
+vsupply supply 0 dc 0 pwl(0 0 10u {vdd})
+
+* quiet source, 50 ohm per side
+vsrc_p src_p 0 0
+vsrc_n src_n 0 0
+rsrc_p src_p rfin_p 50
+rsrc_n src_n rfin_n 50
+
+.option method=gear reltol=1e-4
+.control
+* reset codes from the fixture, no search
+tran 5n 30u 0 20n
+let supply_current = -i(vsupply)
+let vdd_v = v(supply)[length(v(supply)) - 1]
+let temp_c = 27 + (v(thermometer)[length(v(thermometer)) - 1] - 1) / 0.01
+let supply_ma = supply_current[length(supply_current) - 1] * 1e3
+
+* Settling is timed from the end of the ramp: the last instant at which the
+* current lies outside 2 % of its final value.
+let outside = abs(supply_current - supply_current[length(supply_current) - 1]) gt 0.02 * abs(supply_current[length(supply_current) - 1])
+let settle_us = max(vecmax(outside * time) - 10u, 0) * 1e6
+let tank_code = 4
+let bias_code = 4
+print tank_code bias_code vdd_v temp_c supply_ma settle_us
+.endc
+.end

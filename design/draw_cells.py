@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+# Schematic writer for the regular leaf cells
+#
+# lna_cascode and lna_tank are rows of repeated kit devices, so this script
+# places them and labels every pin. Edit the sizes here and rerun it
+# (make schematics); the .sch files it writes are committed beside it.
+
+import sys
+from pathlib import Path
+
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+# pin offsets of the kit symbols at rotation 0
+PINS = {
+    "npn13G2": {"c": (20, -30), "b": (-20, 0), "e": (20, 30), "s": (20, 0)},
+    "rppd": {"p": (0, -30), "m": (0, 30)},
+    "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
+    "sg13_lv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+}
+
+
+class Sheet:
+    def __init__(self, title):
+        self.lines = [HEADER.rstrip("\n")]
+        self.labels = 0
+        self.text(title + " (written by design/draw_cells.py)", -400, -700, 0.4)
+
+    def text(self, words, x, y, size=0.25):
+        words = words.replace("{", "(").replace("}", ")")
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def port(self, index, net):
+        self.lines.append(f"C {{iopin.sym}} -400 {-600 + 30 * index} 0 0 {{name=p{index} lab={net}}}")
+
+    def place(self, symbol, x, y, attributes, pins, note=None):
+        self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}")
+        for pin, net in pins.items():
+            dx, dy = PINS[symbol][pin]
+            self.labels += 1
+            self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{self.labels} lab={net}}}")
+        if note:
+            self.text(note, x + 40, y - 45)
+
+    def write(self, path):
+        path.write_text("\n".join(self.lines) + "\n")
+        print(f"wrote {path}")
+
+
+def cascode():
+    sheet = Sheet("lna_cascode: drivers, cascodes, DC blocks and bias feeds")
+    ports = ["bin_p", "bin_n", "e_p", "e_n", "tank_p", "tank_n", "vbias", "vcasc", "gnd"]
+    for index, net in enumerate(ports):
+        sheet.port(index, net)
+    for side_index, side in enumerate(("p", "n")):
+        y = side_index * 400
+        sheet.place("cap_cmim", 0, y, f"name=Cblock_{side} model=cap_cmim spiceprefix=X w=36e-6 l=36e-6 m=1",
+                    {"c0": f"bin_{side}", "c1": f"base_{side}"},
+                    "36 um square, about 2 pF, -15 ohm at 5.2 GHz, absorbed by Lb")
+        sheet.place("rppd", 0, y + 200,
+                    f"name=Rfeed_{side} model=rppd spiceprefix=X w=1e-6 l=18e-6 m=1 b=0 body=gnd",
+                    {"p": "vbias", "m": f"base_{side}"},
+                    "5 kohm feed, 40 times the bias diode's base resistor")
+        for index in range(8):
+            sheet.place("npn13G2", 300 + 120 * index, y,
+                        f"name=Qdrive_{side}{index} model=npn13G2 spiceprefix=X Nx=10",
+                        {"c": f"mid_{side}", "b": f"base_{side}", "e": f"e_{side}", "s": "gnd"},
+                        "80 emitters at 75 uA each: NFmin floor and Re(Zopt) 50 ohm" if index == 0 else None)
+        for index in range(4):
+            sheet.place("npn13G2", 300 + 120 * index, y + 200,
+                        f"name=Qcascode_{side}{index} model=npn13G2 spiceprefix=X Nx=10",
+                        {"c": f"tank_{side}", "b": "vcasc", "e": f"mid_{side}", "s": "gnd"},
+                        "40 emitters: half the driver's, to keep Ccs off the tank" if index == 0 else None)
+    return sheet
+
+
+def tank():
+    sheet = Sheet("lna_tank: fixed capacitors, load resistors, 3-bit bank, vcc decoupling")
+    ports = ["tank_p", "tank_n", "tc2", "tc1", "tc0", "vcc", "gnd"]
+    for index, net in enumerate(ports):
+        sheet.port(index, net)
+    for side_index, side in enumerate(("p", "n")):
+        y = side_index * 300
+        for index in range(FIXED_UNITS):
+            sheet.place("cap_cmim", 120 * index, y,
+                        f"name=Cfixed_{side}{index} model=cap_cmim spiceprefix=X w={FIXED_SIDE}e-6 "
+                        f"l={FIXED_SIDE}e-6 m=1",
+                        {"c0": f"tank_{side}", "c1": "gnd"},
+                        "fixed share of about 3.75 pF per side, with 0.25 nH" if index == 0 else None)
+        sheet.place("rppd", 120 * FIXED_UNITS + 60, y,
+                    f"name=Rload_{side} model=rppd spiceprefix=X w={LOAD_W}e-6 l={LOAD_L}e-6 m=1 b=0 body=gnd",
+                    {"p": "vcc", "m": f"tank_{side}"},
+                    "about 40 ohm with the coil loss gives 30 ohm per side, loaded Q 3.7")
+    for bit, gate in ((0, "tc0"), (1, "tc1"), (2, "tc2")):
+        x = 1200 + 500 * bit
+        units = 2 ** bit
+        for side_index, side in enumerate(("p", "n")):
+            for index in range(units):
+                sheet.place("cap_cmim", x + 100 * index, 600 + 300 * side_index,
+                            f"name=Cbank{bit}_{side}{index} model=cap_cmim spiceprefix=X w={BANK_SIDE}e-6 "
+                            f"l={BANK_SIDE}e-6 m=1",
+                            {"c0": f"tank_{side}", "c1": f"sw{bit}_{side}"},
+                            "one LSB unit, about 3 % of the tank after the switch's off capacitance"
+                            if bit == 0 and index == 0 and side == "p" else None)
+            sheet.place("rppd", x, 800 + 300 * side_index,
+                        f"name=Rhold{bit}_{side} model=rppd spiceprefix=X w=0.5e-6 l=40e-6 m=1 b=0 body=gnd",
+                        {"p": f"sw{bit}_{side}", "m": "gnd"},
+                        "20 kohm holds the off switch at 0 V, far above the bank's reactance"
+                        if bit == 0 and side == "p" else None)
+        sheet.place("sg13_lv_nmos", x + 300, 1300,
+                    f"name=Mbank{bit} model=sg13_lv_nmos spiceprefix=X w={SWITCH_W * units}e-6 l=0.13e-6 "
+                    f"ng={SWITCH_FINGERS * units} m=1",
+                    {"d": f"sw{bit}_p", "g": gate, "s": f"sw{bit}_n", "b": "gnd"},
+                    "width scales with the bit so every bit has the same Q" if bit == 0 else None)
+    for index in range(DECOUPLING_UNITS):
+        sheet.place("cap_cmim", 120 * index, 1700,
+                    f"name=Cdecouple{index} model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1",
+                    {"c0": "vcc", "c1": "gnd"},
+                    "vcc decoupling, 3.8 pF a unit" if index == 0 else None)
+    return sheet
+
+
+# tank sizes
+FIXED_UNITS = 3
+FIXED_SIDE = 24
+LOAD_W = 20
+LOAD_L = 4
+BANK_SIDE = 9
+SWITCH_W = 24
+SWITCH_FINGERS = 4
+DECOUPLING_UNITS = 4
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
+    cascode().write(out / "lna_cascode.sch")
+    tank().write(out / "lna_tank.sch")
+
+
+if __name__ == "__main__":
+    main()
