@@ -18,11 +18,7 @@ rsrc_n src_n rfin_n 50
 .control
 .include $ROOT/benches/trim.ctl
 
-* operating conditions of the measurement
-op
-let vdd_v = v(supply)
-let temp_c = 27 + (v(thermometer) - 1) / 0.01
-print vdd_v temp_c
+.include $ROOT/benches/conditions.ctl
 
 * tester's sweep, 5 MHz steps, 5.2 GHz at index 100
 ac lin 201 4.7g 5.7g

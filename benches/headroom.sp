@@ -18,11 +18,7 @@ rsrc_n src_n rfin_n 50
 .control
 .include $ROOT/benches/trim.ctl
 
-* operating conditions of the measurement
-op
-let vdd_v = v(supply)
-let temp_c = 27 + (v(thermometer) - 1) / 0.01
-print vdd_v temp_c
+.include $ROOT/benches/conditions.ctl
 
 * Vce over the settled periods, both halves
 tran 2p 6n 3n 2p

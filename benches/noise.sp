@@ -19,11 +19,7 @@ rsrc_n src_n rfin_n 50 noisy=0
 .control
 .include $ROOT/benches/trim.ctl
 
-* operating conditions of the measurement
-op
-let vdd_v = v(supply)
-let temp_c = 27 + (v(thermometer) - 1) / 0.01
-print vdd_v temp_c
+.include $ROOT/benches/conditions.ctl
 
 * transfer from each source resistor to the differential output
 alter @vsrc_n[acmag] = 0

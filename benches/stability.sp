@@ -28,11 +28,7 @@ cport_n term_n out_n 1n
 .control
 .include $ROOT/benches/trim.ctl
 
-* operating conditions of the measurement
-op
-let vdd_v = v(supply)
-let temp_c = 27 + (v(thermometer) - 1) / 0.01
-print vdd_v temp_c
+.include $ROOT/benches/conditions.ctl
 
 * Mode 1 is differential: ports of 100 ohm, a source of 1 V across each.
 * Mode 2 is common: ports of 25 ohm, 1 V on both sides. S from the port voltages.

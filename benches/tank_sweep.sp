@@ -15,12 +15,7 @@ rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
 
 .control
-* operating conditions of the measurement
-op
-let vdd_v = v(supply)
-let temp_c = 27 + (v(thermometer) - 1) / 0.01
-let bias_code = 4
-print bias_code vdd_v temp_c
+.include $ROOT/benches/conditions.ctl
 
 * peak of every tank code, 2.5 MHz steps
 foreach code 0 1 2 3 4 5 6 7

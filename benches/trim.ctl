@@ -67,5 +67,4 @@ alterparam bc2 = $&trim_bit2
 alterparam bc1 = $&trim_bit1
 alterparam bc0 = $&trim_bit0
 reset
-echo "tank_code = $trim_tank"
-echo "bias_code = $trim_bias"
+echo "trim: kept tank code $trim_tank and bias code $trim_bias"
