@@ -6,7 +6,7 @@ ferro-tune ac bench: gain, peak, S11 and imbalance after trim
 .include $ROOT/benches/fixture.spice
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply_v}
 
 * differential source, 50 ohm per side
 .param vin_cm=0
@@ -16,6 +16,13 @@ rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
 
 .control
+* peak at the reset codes, at the corner's supply and temperature
+ac lin 201 4.7g 5.7g
+let untrimmed_gain = mag(v(out_p) - v(out_n))
+let untrimmed_mask = untrimmed_gain ge vecmax(untrimmed_gain)
+let peak_error_untrimmed_mhz = abs(vecmax(real(frequency) * untrimmed_mask) - 5.2e9) / 1e6
+set untrimmed = "$&peak_error_untrimmed_mhz"
+
 .include $ROOT/benches/trim.ctl
 
 .include $ROOT/benches/conditions.ctl
@@ -26,7 +33,7 @@ let gain = mag(v(out_p) - v(out_n)) / 0.5
 let gain_db = db(gain[100])
 let peak_mask = gain ge vecmax(gain)
 let peak_error_mhz = abs(vecmax(real(frequency) * peak_mask) - 5.2e9) / 1e6
-let peak_error_untrimmed_mhz = $trim_untrimmed / 1e6
+let peak_error_untrimmed_mhz = $untrimmed
 
 * differential reflection, 100 ohm, 5.15 to 5.35 GHz
 let gamma = 2 * (v(rfin_p) - v(rfin_n)) - 1

@@ -1,6 +1,7 @@
 * ferro-tune bench fixture: package, pins, reference and mixer load
 
 .param tc2=1 tc1=0 tc0=0 bc2=1 bc1=0 bc0=0
+.param supply_v={vdd}
 
 * Bond wires from the board to the chip. The chip's ground is chip_gnd,
 * because ngspice takes a top-level gnd as node 0.

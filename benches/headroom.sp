@@ -6,7 +6,7 @@ ferro-tune headroom bench: transistor Vce with the -24 dBm tone after trim
 .include $ROOT/benches/fixture.spice
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply_v}
 
 * -24 dBm tone, 50 ohm per side
 vsrc_p src_p 0 dc 0 ac 0.5 sin(0 28.21m 5.2g)

@@ -6,7 +6,7 @@ ferro-tune noise bench: noise figure at 5.2 GHz after trim
 .include $ROOT/benches/fixture.spice
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply_v}
 
 * Source resistors are noiseless here: their share is added below at 290 K,
 * whatever the corner's temperature.

@@ -6,7 +6,7 @@ ferro-tune stability bench: Rollett K and delta after trim, both modes
 .include $ROOT/benches/fixture.spice
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply_v}
 
 * Port 1 at the RF pins, 50 ohm per side. in_p and in_n set the ac drive of
 * each side, so the same sources give differential and common mode.

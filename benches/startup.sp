@@ -6,7 +6,7 @@ ferro-tune startup bench: supply ramp at the reset codes
 .include $ROOT/benches/fixture.spice
 
 * supply ramps from 0 to vdd in 10 us
-vsupply supply 0 dc 0 pwl(0 0 10u {vdd})
+vsupply supply 0 dc 0 pwl(0 0 10u {supply_v})
 
 * quiet source, 50 ohm per side
 vsrc_p src_p 0 0

@@ -6,7 +6,7 @@ ferro-tune tank code sweep: every code's peak at the reset bias code
 .include $ROOT/benches/fixture.spice
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply_v}
 
 * differential source, 50 ohm per side
 vsrc_p src_p 0 dc 0 ac 0.5

@@ -6,7 +6,7 @@ ferro-tune tran bench: tone gain and compression after trim
 .include $ROOT/benches/fixture.spice
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 {supply_v}
 
 * Tone source, 50 ohm per side. tone is the peak source voltage per side:
 * -40 dBm available into 100 ohm is 4.472 mV, -24 dBm is 28.21 mV.

@@ -57,7 +57,7 @@ def cascode():
                     {"c0": f"bin_{side}", "c1": f"base_{side}"},
                     "36 um square, about 2 pF, -15 ohm at 5.2 GHz, absorbed by Lb")
         sheet.place("rppd", 0, y + 200,
-                    f"name=Rfeed_{side} model=rppd spiceprefix=X w=1e-6 l=18e-6 m=1 b=0 body=gnd",
+                    f"name=Rfeed_{side} model=rppd spiceprefix=X w=0.5e-6 l=9.57e-6 m=1 b=0 body=gnd",
                     {"p": "vbias", "m": f"base_{side}"},
                     "5 kohm feed, 40 times the bias diode's base resistor")
         for index in range(8):
@@ -121,7 +121,7 @@ def tank():
 
 # tank sizes
 FIXED_UNITS = 3
-FIXED_SIDE = 24
+FIXED_SIDE = 24.4
 LOAD_W = 20
 LOAD_L = 4
 BANK_SIDE = 9

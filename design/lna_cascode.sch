@@ -18,7 +18,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cblock_p model=cap_cmim spiceprefix=X w
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=bin_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=base_p}
 T {36 um square, about 2 pF, -15 ohm at 5.2 GHz, absorbed by Lb} 40 -45 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rfeed_p model=rppd spiceprefix=X w=1e-6 l=18e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rfeed_p model=rppd spiceprefix=X w=0.5e-6 l=9.57e-6 m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=vbias}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=base_p}
 T {5 kohm feed, 40 times the bias diode's base resistor} 40 155 0 0 0.25 0.25 {}
@@ -88,7 +88,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cblock_n model=cap_cmim spiceprefix=X
 C {lab_pin.sym} 0 370 0 0 {name=l53 lab=bin_n}
 C {lab_pin.sym} 0 430 0 0 {name=l54 lab=base_n}
 T {36 um square, about 2 pF, -15 ohm at 5.2 GHz, absorbed by Lb} 40 355 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rfeed_n model=rppd spiceprefix=X w=1e-6 l=18e-6 m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rfeed_n model=rppd spiceprefix=X w=0.5e-6 l=9.57e-6 m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 570 0 0 {name=l55 lab=vbias}
 C {lab_pin.sym} 0 630 0 0 {name=l56 lab=base_n}
 T {5 kohm feed, 40 times the bias diode's base resistor} 40 555 0 0 0.25 0.25 {}
