@@ -3,15 +3,18 @@
 .param tc2=1 tc1=0 tc0=0 bc2=1 bc1=0 bc0=0
 .param supply_v={vdd}
 
-* Bond wires from the board to the chip. The chip's ground is chip_gnd,
-* because ngspice takes a top-level gnd as node 0.
+* Bond wires from the board to the chip. ngspice turns every node named gnd
+* into node 0, in subcircuits too, so the chip's ground is vss inside the
+* amplifier and chip_gnd here.
 rbond_vcc supply bond_vcc 0.5
 lbond_vcc bond_vcc vcc 1n
 rbond_gnd 0 bond_gnd 0.5
 lbond_gnd bond_gnd chip_gnd 1n
+rbond_rf 0 bond_rf 0.5
+lbond_rf bond_rf rf_gnd 1n
 
 * amplifier
-xlna rfin_p rfin_n out_p out_n vcc chip_gnd iref tc2 tc1 tc0 bc2 bc1 bc0 lna
+xlna rfin_p rfin_n out_p out_n vcc chip_gnd rf_gnd iref tc2 tc1 tc0 bc2 bc1 bc0 lna
 
 * chip reference current into its pin
 iiref 0 iref 100u

@@ -17,9 +17,10 @@ rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
 
 * Port 2 at the outputs, 50 ohm per side through 1 nF, beside the mixer
-* load. port_r keeps it open during the trim search.
-vport_p port_p 0 dc 0 ac {out_p}
-vport_n port_n 0 dc 0 ac {out_n}
+* load and on the chip's ground as the mixer is. port_r keeps it open during
+* the trim search.
+vport_p port_p chip_gnd dc 0 ac {out_p}
+vport_n port_n chip_gnd dc 0 ac {out_n}
 rport_p port_p term_p {port_r}
 rport_n port_n term_n {port_r}
 cport_p term_p out_p 1n

@@ -48,7 +48,7 @@ class Sheet:
 
 def cascode():
     sheet = Sheet("lna_cascode: drivers, cascodes, DC blocks and bias feeds")
-    ports = ["bin_p", "bin_n", "e_p", "e_n", "tank_p", "tank_n", "vbias", "vcasc", "gnd"]
+    ports = ["bin_p", "bin_n", "e_p", "e_n", "tank_p", "tank_n", "vbias", "vcasc", "vss"]
     for index, net in enumerate(ports):
         sheet.port(index, net)
     for side_index, side in enumerate(("p", "n")):
@@ -57,25 +57,25 @@ def cascode():
                     {"c0": f"bin_{side}", "c1": f"base_{side}"},
                     "36 um square, about 2 pF, -15 ohm at 5.2 GHz, absorbed by Lb")
         sheet.place("rppd", 0, y + 200,
-                    f"name=Rfeed_{side} model=rppd spiceprefix=X w=0.5e-6 l=9.57e-6 m=1 b=0 body=gnd",
+                    f"name=Rfeed_{side} model=rppd spiceprefix=X w=0.5e-6 l=9.57e-6 m=1 b=0 body=vss",
                     {"p": "vbias", "m": f"base_{side}"},
                     "5 kohm feed, 40 times the bias diode's base resistor")
         for index in range(8):
             sheet.place("npn13G2", 300 + 120 * index, y,
                         f"name=Qdrive_{side}{index} model=npn13G2 spiceprefix=X Nx=10",
-                        {"c": f"mid_{side}", "b": f"base_{side}", "e": f"e_{side}", "s": "gnd"},
+                        {"c": f"mid_{side}", "b": f"base_{side}", "e": f"e_{side}", "s": "vss"},
                         "80 emitters at 75 uA each: NFmin floor and Re(Zopt) 50 ohm" if index == 0 else None)
         for index in range(4):
             sheet.place("npn13G2", 300 + 120 * index, y + 200,
                         f"name=Qcascode_{side}{index} model=npn13G2 spiceprefix=X Nx=10",
-                        {"c": f"tank_{side}", "b": "vcasc", "e": f"mid_{side}", "s": "gnd"},
+                        {"c": f"tank_{side}", "b": "vcasc", "e": f"mid_{side}", "s": "vss"},
                         "40 emitters: half the driver's, to keep Ccs off the tank" if index == 0 else None)
     return sheet
 
 
 def tank():
     sheet = Sheet("lna_tank: fixed capacitors, load resistors, 3-bit bank, vcc decoupling")
-    ports = ["tank_p", "tank_n", "tc2", "tc1", "tc0", "vcc", "gnd"]
+    ports = ["tank_p", "tank_n", "tc2", "tc1", "tc0", "vcc", "vss"]
     for index, net in enumerate(ports):
         sheet.port(index, net)
     for side_index, side in enumerate(("p", "n")):
@@ -84,10 +84,10 @@ def tank():
             sheet.place("cap_cmim", 120 * index, y,
                         f"name=Cfixed_{side}{index} model=cap_cmim spiceprefix=X w={FIXED_SIDE}e-6 "
                         f"l={FIXED_SIDE}e-6 m=1",
-                        {"c0": f"tank_{side}", "c1": "gnd"},
+                        {"c0": f"tank_{side}", "c1": "vss"},
                         "fixed share of about 3.75 pF per side, with 0.25 nH" if index == 0 else None)
         sheet.place("rppd", 120 * FIXED_UNITS + 60, y,
-                    f"name=Rload_{side} model=rppd spiceprefix=X w={LOAD_W}e-6 l={LOAD_L}e-6 m=1 b=0 body=gnd",
+                    f"name=Rload_{side} model=rppd spiceprefix=X w={LOAD_W}e-6 l={LOAD_L}e-6 m=1 b=0 body=vss",
                     {"p": "vcc", "m": f"tank_{side}"},
                     "about 40 ohm with the coil loss gives 30 ohm per side, loaded Q 3.7")
     for bit, gate in ((0, "tc0"), (1, "tc1"), (2, "tc2")):
@@ -102,20 +102,29 @@ def tank():
                             "one LSB unit, about 3 % of the tank after the switch's off capacitance"
                             if bit == 0 and index == 0 and side == "p" else None)
             sheet.place("rppd", x, 800 + 300 * side_index,
-                        f"name=Rhold{bit}_{side} model=rppd spiceprefix=X w=0.5e-6 l=40e-6 m=1 b=0 body=gnd",
-                        {"p": f"sw{bit}_{side}", "m": "gnd"},
+                        f"name=Rhold{bit}_{side} model=rppd spiceprefix=X w=0.5e-6 l=40e-6 m=1 b=0 body=vss",
+                        {"p": f"sw{bit}_{side}", "m": "vss"},
                         "20 kohm holds the off switch at 0 V, far above the bank's reactance"
                         if bit == 0 and side == "p" else None)
         sheet.place("sg13_lv_nmos", x + 300, 1300,
                     f"name=Mbank{bit} model=sg13_lv_nmos spiceprefix=X w={SWITCH_W * units}e-6 l=0.13e-6 "
                     f"ng={SWITCH_FINGERS * units} m=1",
-                    {"d": f"sw{bit}_p", "g": gate, "s": f"sw{bit}_n", "b": "gnd"},
+                    {"d": f"sw{bit}_p", "g": gate, "s": f"sw{bit}_n", "b": "vss"},
                     "width scales with the bit so every bit has the same Q" if bit == 0 else None)
     for index in range(DECOUPLING_UNITS):
         sheet.place("cap_cmim", 120 * index, 1700,
                     f"name=Cdecouple{index} model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1",
-                    {"c0": "vcc", "c1": "gnd"},
+                    {"c0": "vcc", "c1": "vss"},
                     "vcc decoupling, 3.8 pF a unit" if index == 0 else None)
+    for index in range(SNUBBER_UNITS):
+        sheet.place("cap_cmim", 120 * index, 2000,
+                    f"name=Csnubber{index} model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1",
+                    {"c0": "vcc", "c1": "snubber"},
+                    "30 pF in series with 8 ohm damps the vcc bond wire's resonance" if index == 0 else None)
+    sheet.place("rppd", 120 * SNUBBER_UNITS + 60, 2000,
+                f"name=Rsnubber model=rppd spiceprefix=X w=30e-6 l=0.8e-6 m=1 b=0 body=vss",
+                {"p": "snubber", "m": "vss"},
+                "8 ohm, near the square root of 1 nH over 15 pF")
     return sheet
 
 
@@ -128,6 +137,7 @@ BANK_SIDE = 9
 SWITCH_W = 24
 SWITCH_FINGERS = 4
 DECOUPLING_UNITS = 4
+SNUBBER_UNITS = 8
 
 
 def main():

@@ -4,20 +4,23 @@
 * tank's 3.75 pF per side at 5.2 GHz (tank coil).
 * Each tank and emitter coil reaches the core through about 50 um of wiring,
 * taken as 30 pH and 0.1 ohm in series. The emitter coil was sized with it.
-.subckt lna rfin_p rfin_n out_p out_n vcc gnd iref tc2 tc1 tc0 bc2 bc1 bc0
-+ lb=2.70n le=135p lt=0.25n
+.subckt lna rfin_p rfin_n out_p out_n vcc vss vss_rf iref tc2 tc1 tc0 bc2 bc1 bc0
++ lb=2.67n le=139p lt=0.25n
 
 * RF pads
-xpad_p rfin_p gnd rf_pad c=60f
-xpad_n rfin_n gnd rf_pad c=60f
+xpad_p rfin_p vss rf_pad c=60f
+xpad_n rfin_n vss rf_pad c=60f
 
 * base coils
 xlb_p rfin_p bin_p coil_q15 l={lb}
 xlb_n rfin_n bin_n coil_q15 l={lb}
 
-* emitter coils with their wiring
-xle_p gnd le_p coil_q15 l={le}
-xle_n gnd le_n coil_q15 l={le}
+* Emitter coils with their wiring. They return to a ground pad of their own,
+* vss_rf. On the core's vss, whose bond wire the supply decoupling shares,
+* the common mode saw a capacitive emitter return and went unstable near
+* 1 to 2 GHz.
+xle_p vss_rf le_p coil_q15 l={le}
+xle_n vss_rf le_n coil_q15 l={le}
 lwire_e_p le_p we_p 30p
 rwire_e_p we_p e_p 0.1
 lwire_e_n le_n we_n 30p
@@ -31,6 +34,6 @@ rwire_t_p wt_p tank_p 0.1
 lwire_t_n lt_n wt_n 30p
 rwire_t_n wt_n tank_n 0.1
 
-xcore rfin_p rfin_n bin_p bin_n e_p e_n tank_p tank_n out_p out_n vcc gnd iref
+xcore rfin_p rfin_n bin_p bin_n e_p e_n tank_p tank_n out_p out_n vcc vss iref
 + tc2 tc1 tc0 bc2 bc1 bc0 lna_core
 .ends lna

@@ -162,7 +162,7 @@ def input_impedance(work, models, design, tag, points):
         "xdvss vcc pad 0 diodevss_2kv",
         "xlb pad bc coil_q15 l={lb}",
         f"xblock bc b cap_cmim w={design['block_w']} l={design['block_w']} m=1",
-        "xfeed qb b 0 rppd w=1u l=18u m=1 b=0",
+        "xfeed qb b 0 rppd w=0.5u l=9.57u m=1 b=0",
         f"ibias vcc qb {design['qb_current']}",
         "xqbase qb qbb 0 0 npn13G2 Nx=2",
         "xqbr qb qbb 0 rppd w=1u l=720u m=1 b=0",
@@ -232,7 +232,11 @@ def plot(path, xs, ys, chosen, xlabel, ylabel, title, logx=False, level=None):
         axes.axhline(level, color="grey", linewidth=0.8, linestyle="--")
     axes.plot([chosen[0]], [chosen[1]], "r*", markersize=11)
     if logx:
+        from matplotlib.ticker import NullFormatter, ScalarFormatter
         axes.set_xscale("log")
+        axes.set_xticks([20, 50, 100, 200, 400])
+        axes.xaxis.set_major_formatter(ScalarFormatter())
+        axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize=9)
@@ -306,7 +310,7 @@ def main():
          level=RS_TARGET)
 
     # steps 3 and 4: emitter coil for Re(Zin), then base coil for Im(Zin), solved together
-    design = {"emitters": emitters, "cascodes": emitters // 10, "lb": 2.5e-9, "le": 0.15e-9,
+    design = {"emitters": emitters, "cascodes": emitters // 20, "lb": 2.5e-9, "le": 0.15e-9,
               "wire_l": 30e-12, "block_w": 36e-6, "vcasc": 1.45,
               "qb_current": DRIVER_BUDGET_A * 2 / emitters}
     final = solve_match(work, models, design)
