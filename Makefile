@@ -34,7 +34,9 @@ typical: netlists
 
 test: netlists
 	$(SIGNOFF) run $(CONFIG)
-	$(PYTHON) -m pytest -q tests
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	$(PYTHON) -m pytest -v tests
 
 sizing:
 	$(PYTHON) design/sizing/snpm.py --out doc/plots
