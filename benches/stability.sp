@@ -74,18 +74,13 @@ foreach mode 1 2
   end
   let s11 = {$forward}.s11
   let s21 = {$forward}.s21
-  let delta = s11 * s22 - s12 * s21
-  let rollett = (1 - mag(s11)^2 - mag(s22)^2 + mag(delta)^2) / (2 * mag(s12 * s21))
-  let k_mode = vecmin(rollett)
-  let delta_mode = vecmax(mag(delta))
+.include $ROOT/benches/rollett.ctl
   echo "stability: mode $mode (1 differential, 2 common), least K $&k_mode, greatest delta $&delta_mode"
   set k_mode$mode = "$&k_mode"
   set delta_mode$mode = "$&delta_mode"
 end
 
-* the worse mode
-let k_min = min($k_mode1, $k_mode2)
-let delta_max = max($delta_mode1, $delta_mode2)
+.include $ROOT/benches/worst_mode.ctl
 print k_min delta_max
 .endc
 .end

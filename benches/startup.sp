@@ -21,12 +21,8 @@ tran 5n 30u 0 20n
 let supply_current = -i(vsupply)
 let vdd_v = v(supply)[length(v(supply)) - 1]
 let temp_c = 27 + (v(thermometer)[length(v(thermometer)) - 1] - 1) / 0.01
-let supply_ma = supply_current[length(supply_current) - 1] * 1e3
-
-* Settling is timed from the end of the ramp: the last instant at which the
-* current lies outside 2 % of its final value.
-let outside = abs(supply_current - supply_current[length(supply_current) - 1]) gt 0.02 * abs(supply_current[length(supply_current) - 1])
-let settle_us = max(vecmax(outside * time) - 10u, 0) * 1e6
+set ramp_end = 10e-6
+.include $ROOT/benches/settle.ctl
 let tank_code = 4 * (v(tc2)[length(v(tc2)) - 1] gt 0.5) + 2 * (v(tc1)[length(v(tc1)) - 1] gt 0.5) + (v(tc0)[length(v(tc0)) - 1] gt 0.5)
 let bias_code = 4 * (v(bc2)[length(v(bc2)) - 1] gt 0.5) + 2 * (v(bc1)[length(v(bc1)) - 1] gt 0.5) + (v(bc0)[length(v(bc0)) - 1] gt 0.5)
 print tank_code bias_code vdd_v temp_c supply_ma settle_us

@@ -80,4 +80,8 @@ alterparam bc2 = $&trim_bit2
 alterparam bc1 = $&trim_bit1
 alterparam bc0 = $&trim_bit0
 reset
-echo "trim: kept tank code $trim_tank and bias code $trim_bias"
+if $trim_error < 1e11
+  echo "trim: kept tank code $trim_tank and bias code $trim_bias"
+else
+  echo "Error: the trim search measured no gain peak"
+end
