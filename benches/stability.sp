@@ -81,6 +81,8 @@ foreach mode 1 2
 end
 
 .include $ROOT/benches/worst_mode.ctl
-print k_min delta_max
+let k_common = $k_mode2
+let delta_common = $delta_mode2
+print k_min delta_max k_common delta_common
 .endc
 .end

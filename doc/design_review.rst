@@ -24,7 +24,7 @@ First review
        input network places the peak and one bank LSB barely moves it.
      - Serious
      - 0.25 nH tank coil with about 3.4 pF per side, loaded by rppd to
-       about 40 ohm per side, loaded Q near 4.5.
+       about 40 ohm per side, so the loaded Q is about 4.4.
      - Tank code sweep at tt, ss_cold and ff_cold: rows ``tank_steps``
        (least step at least 40 MHz) and ``tank_reach``.
    * - R2
@@ -69,3 +69,57 @@ First review
        devices with the bond-wire drop and the swing included.
      - Headroom bench at every corner: rows ``driver_vce``, ``cascode_vce``
        and ``sink_vce``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A part is trimmed once, at 27 C. A slow part trimmed where it just
+       reaches 13.5 dB loses about 1.5 dB of gm at 85 C, which a bench that
+       searches again at 85 C cannot see.
+     - Serious
+     - The search runs at 27 C and 1.5 V and the rows are measured at the
+       corner with the kept codes. The bias search asks for 15 dB: 13 dB,
+       0.5 dB for the tester and 1.5 dB for temperature.
+     - Every locked row at ss_cold, ss_hot and ff_cold, and
+       ``tests/test_conditions.py`` (supply and temperature of the search).
+   * - S2
+     - About 30 pH of wiring between each coil and its capacitors detunes a
+       0.25 nH tank by about 5 % and adds about 11 ohm to Re(Zin), while
+       every bench joined the coils through ideal wires.
+     - Serious
+     - 30 pH and 0.1 ohm in series with every tank and emitter coil in the
+       ``lna`` level. The emitter coil is sized with it and the fixed tank
+       capacitors are centred with it.
+     - ``make sizing`` and rows ``tank_reach``, ``peak`` and ``s11``.
+   * - S3
+     - K and delta of the differential mode cannot see the common mode, and
+       no bench had a ground bond wire.
+     - Serious
+     - Bond wires on vss and vss_rf, K and delta of the common mode with
+       25 ohm ports, and the worse mode printed. Once modelled, the common
+       mode was potentially unstable (K of -13 at 2 GHz). The emitter coils
+       now return to a ground pad of their own and a 30 pF, 8 ohm snubber
+       damps vcc. vcasc is decoupled to vss.
+     - Rows ``stability_k``, ``stability_delta``, ``stability_k_common``
+       and ``stability_delta_common`` at every corner.
+   * - S4
+     - The ports allowed any input DC level, but the pad diodes conduct for a
+       level outside 0 V to vcc.
+     - Minor
+     - The permitted input level is 0 V to vcc, with external blocking
+       outside it. The ac bench runs at both ends.
+     - Rows ``gain_input_at_vcc`` and ``s11_input_at_vcc`` beside the locked
+       rows at 0 V.
+
+The fixes of S3 add a ground pad (``vss_rf``) and a supply snubber to the
+architecture. These changes have not yet had a review of their own.

@@ -8,7 +8,7 @@ Qb (npn13G2, Nx=4) sits on vbias with its collector at vbias and its base behind
 
 The sink reference uses its own branch. Qsink (Nx=5) draws 50 uA from the reference, Msink and Mvsink double it, and the result feeds Qv, an Nx=1 diode whose node is `vsink`. Rv (15 kohm) in series with the base of Qv compensates the base current of the four buffer sinks in the same way.
 
-The cascode bases take `vcasc` from an rppd divider (212 ohm over 7.99 kohm, 182 uA at 1.5 V) that is decoupled to gnd by 10 pF.
+The cascode bases take `vcasc` from an rppd divider (212 ohm over 7.99 kohm, 182 uA at 1.5 V) that is decoupled to vss by 10 pF.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -20,7 +20,7 @@ The cascode bases take `vcasc` from an rppd divider (212 ohm over 7.99 kohm, 182
 | vcasc | out | cascode base voltage, about 0.9675 of vcc |
 | vsink | out | base of the buffer sinks |
 | vcc | supply | 1.425 V to 1.575 V |
-| gnd | supply | ground and substrate |
+| vss | supply | ground and substrate |
 
 ## Trim
 
@@ -52,12 +52,12 @@ You can tune the vcasc ratio with the length of Rtop. It moves by about 0.08 % o
 
 ## Results
 
-The testbench is `benches/bias.sp`. It loads vbias with one driver per side (a 5 kohm rppd feed into eight npn13G2 Nx=10), vcasc with two 24 uA sinks and vsink with two pairs of Nx=10 sinks. All collectors sit at 0.6 V. It steps the code from 000 to 111 and reports the figures at code 100.
+The testbench is `benches/bias.sp`. It loads vbias with one driver per side (a 5 kohm rppd feed into eight npn13G2 Nx=10), vcasc with two 24 uA sinks and vsink with two pairs of Nx=10 sinks. All collectors sit at 0.6 V. It steps the code from 000 to 111 and reports the figures at code 100. The figures below come from `signoff sim` runs of the bench at each corner on 2026-12-23, on the schematic, and the step row from the `signoff run signoff/lna.toml` of the same day.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | driver_ma | 5.997 | 5.877 | 5.594 | 6.113 |
-| bias_step_max_pct | 9.95 | 9.93 | 9.86 | 9.91 |
+| bias_step_max_pct | 7.13 | 7.11 | 7.08 | 7.12 |
 | bias_span_low_pct | -28.48 | -28.44 | -28.24 | -28.42 |
 | bias_span_high_pct | 21.33 | 21.27 | 21.02 | 21.33 |
 | bias_monotonic | 1 | 1 | 1 | 1 |
@@ -67,7 +67,7 @@ The testbench is `benches/bias.sp`. It loads vbias with one driver per side (a 5
 
 bias_block_ma is the whole current from vcc with iref fed from its own source. It includes the 48 uA of the cascode stand-ins and the base currents of the drivers and sinks, so the block alone draws less. At tt it breaks down into 230 uA through Rtop, 139 uA in Mtrim, 303 uA in Mbias and 149 uA in the sink branch.
 
-bias_step_max_pct is taken against the current at the lower code, so the step from 000 to 001 reads 10 % by the trim law itself (one unit on ten). Measured against Inom every step is 7.1 %. Note that no 3-bit binary-weighted trim referred to code 100 can keep that figure under 8 % and still span 20 % each way. The two lower bit weights would then add up to at most 24.6 % of the code 000 current, while the span above code 100 needs at least 25 %.
+bias_step_max_pct is taken against the nominal current at code 100, so every step reads 7.1 %. Against the lower code the first step (000 to 001) would read 10 % by the trim law itself, one unit on ten. No 3-bit binary-weighted trim referred to code 100 can keep that figure under 8 % and still span 20 % each way, because the two lower bit weights would then add up to at most 24.6 % of the code 000 current while the span above code 100 needs at least 25 %.
 
 ## Corners and headroom
 

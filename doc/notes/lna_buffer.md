@@ -12,7 +12,7 @@ The tank nodes sit at vcc in DC, so the outputs sit one follower Vbe below vcc a
 | `out_p`, `out_n` | output | Follower emitters, to the mixer inputs |
 | `vsink` | input | Sink base reference from `lna_bias` |
 | `vcc` | supply | Follower collectors |
-| `gnd` | supply | Sink emitters and substrate |
+| `vss` | supply | Sink emitters and substrate |
 
 ## Devices
 
@@ -48,6 +48,8 @@ Run `benches/buffer.sp` with `signoff sim` at each corner. The deck feeds each i
 | `buffer_ma` | Collector current of both followers, DC |
 
 ## Results
+
+The figures come from `signoff sim` runs of the bench at each corner on 2026-12-23, on the schematic.
 
 | Corner | `buffer_gain_db` | `buffer_cin_ff` | `sink_vce_min_v` | `buffer_ma` |
 |---|---|---|---|---|

@@ -2,25 +2,25 @@
 
 ## Design
 
-Each RF pad has the PDK's dual diodes at their default 2 kV areas: a diodevdd_2kv from the pad up to vcc and a diodevss_2kv from gnd up to the pad. A pad zap is steered into one of the rails, and an RC-triggered clamp between vcc and gnd carries it to the other rail.
+Each RF pad has the PDK's dual diodes at their default 2 kV areas: a diodevdd_2kv from the pad up to vcc and a diodevss_2kv from vss up to the pad. A pad zap is steered into one of the rails, and an RC-triggered clamp between vcc and vss carries it to the other rail.
 
-The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by one hv inverter whose input is the trigger node `trig`, fed from vcc through an rppd resistor and held to gnd by a cap_cmim. In normal operation `trig` sits at vcc, the inverter output is low and the clamp is off. A fast edge on vcc leaves `trig` behind, the inverter pulls the clamp gate up to vcc, and the clamp stays on for about the trigger time constant. One inverter stage gives the right polarity with this RC orientation, so no further stages are used.
+The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by one hv inverter whose input is the trigger node `trig`, fed from vcc through an rppd resistor and held to vss by a cap_cmim. In normal operation `trig` sits at vcc, the inverter output is low and the clamp is off. A fast edge on vcc leaves `trig` behind, the inverter pulls the clamp gate up to vcc, and the clamp stays on for about the trigger time constant. One inverter stage gives the right polarity with this RC orientation, so no further stages are used.
 
 | Port | Direction | Function |
 |------|-----------|----------|
 | rf_p | inout | Positive RF pad |
 | rf_n | inout | Negative RF pad |
 | vcc | inout | Supply rail, 1.425 to 1.575 V |
-| gnd | inout | Ground rail |
+| vss | inout | Ground rail |
 
 | Instance | Device | Size | Reason |
 |----------|--------|------|--------|
 | D1, D3 | diodevdd_2kv | default | Pad to vcc, 2 kV class |
-| D2, D4 | diodevss_2kv | default | gnd to pad, 2 kV class |
+| D2, D4 | diodevss_2kv | default | vss to pad, 2 kV class |
 | R1 | rppd | w = 0.5 um, l = 19 um, b = 9 | About 100 kohm at typical, in ten folded segments |
 | C1 | cap_cmim | 80 um x 80 um | About 9.6 pF, giving a trigger time constant near 1 us |
 | M1 | sg13_hv_pmos | w = 200 um, l = 0.45 um, ng = 20 | Keeps the clamp gate within 0.25 V of vcc during a 1.3 A pulse |
-| M2 | sg13_hv_nmos | w = 50 um, l = 0.45 um, ng = 5 | Holds the clamp gate at gnd in normal operation |
+| M2 | sg13_hv_nmos | w = 50 um, l = 0.45 um, ng = 5 | Holds the clamp gate at vss in normal operation |
 | M3 | sg13_hv_nmos | w = 3000 um, l = 0.45 um, ng = 300 | Carries the 1.3 A HBM peak at under 3.5 V |
 
 The trigger network draws no static current, because C1 blocks it. The static current is the off-state leakage of M3 and M1 plus the reverse current of the diodes.
@@ -39,6 +39,8 @@ The testbench `benches/esd_clamp.sp` runs on lna_esd alone and prints these figu
 | pad_cap_ff | Capacitance from rf_p to ground at 5.2 GHz, from the imaginary part of the admittance, in fF |
 
 The ramp current includes the charging current of C1 and of the diode and clamp junctions (about 2 uA in total), so the clamp itself conducts less than what is printed. During the ramp the clamp gate rises no higher than 0.2 V, and 40 us after the ramp the supply current is back at the leakage value.
+
+The figures come from `signoff sim` runs of the bench at each corner on 2026-12-23, on the schematic.
 
 | Corner | clamp_leak_ua | ramp_clamp_ma | hbm_peak_v | pad_cap_ff |
 |--------|---------------|---------------|------------|------------|
