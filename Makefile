@@ -11,7 +11,7 @@ CELLS := lna_esd lna_cascode lna_bias lna_tank lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := ac noise tran stability startup
 
-.PHONY: all netlists typical test sizing corners crossings clean
+.PHONY: all netlists typical test sizing schematics clean
 
 all: netlists typical
 
@@ -40,6 +40,10 @@ test: netlists
 
 sizing:
 	$(PYTHON) design/sizing/snpm.py --out doc/plots
+
+# rewrite the generated schematics
+schematics:
+	$(PYTHON) design/draw_cells.py
 
 clean:
 	rm -rf build
