@@ -10,8 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_esd lna_cascode lna_bias lna_tank lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := ac noise tran stability startup
+CROSSINGS := ss_cold ff_hot_low ff_passives_slow ss_passives_fast
+BLOCK_BENCHES := ac tank_sweep bias buffer esd_clamp
 
-.PHONY: all netlists typical test sizing schematics clean
+.PHONY: all netlists typical test sizing crossings schematics clean
 
 all: netlists typical
 
@@ -40,6 +42,14 @@ test: netlists
 
 sizing:
 	$(PYTHON) design/sizing/snpm.py --out doc/plots
+
+# each block's shortest bench at the crossings of the ranges
+crossings: netlists
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1 || exit 1; \
+	  done; \
+	done
 
 # rewrite the generated schematics
 schematics:
