@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 # Schematic writer for the regular leaf cells
-#
-# lna_cascode and lna_tank are rows of repeated kit devices, so this script
-# places them and labels every pin. Edit the sizes here and rerun it
-# (make schematics); the .sch files it writes are committed beside it.
 
 import sys
 from pathlib import Path
@@ -140,6 +136,9 @@ DECOUPLING_UNITS = 4
 SNUBBER_UNITS = 8
 
 
+# lna_cascode and lna_tank are rows of repeated PDK devices, so this script
+# places them and labels every pin. Edit the sizes here and run make
+# schematics; the .sch files it writes are committed beside it.
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     cascode().write(out / "lna_cascode.sch")
