@@ -11,17 +11,29 @@ ESD clamp and pad diode bench for lna_esd
 .param lhbm=1.5u
 
 * powered copy
-Xdut rf_p rf_n vcc 0 lna_esd
+Xdut rf_p rf_n vcc 0 0 lna_esd
 Vsupply vcc 0 dc {vdd} pwl(0 0 10u {vdd})
 Vpad_p rf_p 0 dc {vpad} ac 1
 Vpad_n rf_n 0 dc {vpad}
 
 * unpowered copy with HBM network
-Xhbm hbm_rf_p hbm_rf_n hbm_vcc 0 lna_esd
+Xhbm hbm_rf_p hbm_rf_n hbm_vcc 0 hbm_vss_rf lna_esd
 Chbm hbm_store 0 100p
 Rhbm hbm_store hbm_series 1.5k
 Lhbm hbm_series hbm_vcc {lhbm}
 .ic v(hbm_store)=2000
+
+* unpowered copies zapped into vss_rf, either polarity, vss at 0
+Xzap zap_rf_p zap_rf_n zap_vcc 0 zap_vss_rf lna_esd
+Czap zap_store 0 100p
+Rzap zap_store zap_series 1.5k
+Lzap zap_series zap_vss_rf {lhbm}
+.ic v(zap_store)=2000
+Xzapn zapn_rf_p zapn_rf_n zapn_vcc 0 zapn_vss_rf lna_esd
+Czapn zapn_store 0 100p
+Rzapn zapn_store zapn_series 1.5k
+Lzapn zapn_series zapn_vss_rf {lhbm}
+.ic v(zapn_store)=-2000
 
 .control
 * measure static supply current
@@ -40,7 +52,8 @@ print pad_cap_ff
 echo "HBM discharge"
 tran 0.1n 2u uic
 let hbm_peak_v = vecmax(v(hbm_vcc))
-print hbm_peak_v
+let hbm_ground_peak_v = max(vecmax(v(zap_vss_rf)), vecmax(-v(zapn_vss_rf)))
+print hbm_peak_v hbm_ground_peak_v
 
 * ramp the supply
 * Supply current here includes charging the trigger capacitor (about 1.5 uA).

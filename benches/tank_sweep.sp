@@ -17,6 +17,12 @@ rsrc_n src_n rfin_n 50
 .control
 .include $ROOT/benches/conditions.ctl
 
+* DC level of the bank's switch nodes, held at vss by their resistors
+let bank_node_max_v = max(abs(v(xlna.xcore.xtank.sw0_p)), abs(v(xlna.xcore.xtank.sw0_n)))
+let bank_node_max_v = max(bank_node_max_v, max(abs(v(xlna.xcore.xtank.sw1_p)), abs(v(xlna.xcore.xtank.sw1_n))))
+let bank_node_max_v = max(bank_node_max_v, max(abs(v(xlna.xcore.xtank.sw2_p)), abs(v(xlna.xcore.xtank.sw2_n))))
+print bank_node_max_v
+
 * peak of every tank code, 2.5 MHz steps
 foreach code 0 1 2 3 4 5 6 7
   let sweep_bit2 = floor($code / 4)

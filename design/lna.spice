@@ -35,5 +35,5 @@ lwire_t_n lt_n wt_n 30p
 rwire_t_n wt_n tank_n 0.1
 
 xcore rfin_p rfin_n bin_p bin_n e_p e_n tank_p tank_n out_p out_n vcc vss iref
-+ tc2 tc1 tc0 bc2 bc1 bc0 lna_core
++ tc2 tc1 tc0 bc2 bc1 bc0 vss_rf lna_core
 .ends lna

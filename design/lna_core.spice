@@ -5,8 +5,8 @@
 * 15 fF on a driver base, 10 fF on an emitter, 25 fF on a tank node (it also
 * runs to the bank) and 15 fF on an output. They go when the layout key lands.
 .subckt lna_core pad_p pad_n bin_p bin_n e_p e_n tank_p tank_n out_p out_n vcc vss iref
-+ tc2 tc1 tc0 bc2 bc1 bc0
-xesd pad_p pad_n vcc vss lna_esd
++ tc2 tc1 tc0 bc2 bc1 bc0 vss_rf
+xesd pad_p pad_n vcc vss vss_rf lna_esd
 xcascode bin_p bin_n e_p e_n tank_p tank_n vbias vcasc vss lna_cascode
 xtank tank_p tank_n tc2 tc1 tc0 vcc vss lna_tank
 xbuffer tank_p tank_n out_p out_n vsink vcc vss lna_buffer

@@ -121,5 +121,52 @@ Second review
      - Rows ``gain_input_at_vcc`` and ``s11_input_at_vcc`` beside the locked
        rows at 0 V.
 
-The fixes of S3 add a ground pad (``vss_rf``) and a supply snubber to the
-architecture. These changes have not yet had a review of their own.
+Review of the changed plan
+--------------------------
+
+The fixes of S3 added a ground pad (``vss_rf``) and a supply snubber, and S1
+moved the trim to 27 C. The changed plan was reviewed again by a reviewer who
+had only the specification, the plan, the first review and a list of the
+changes, and who worked by hand calculation from the model cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - vss_rf had no ESD path, so a 2 kV zap between vss_rf and any other pin
+       ran through the drivers' and cascodes' junctions.
+     - Serious
+     - Four anti-parallel pairs of diodevss_2kv between vss_rf and vss, in
+       ``lna_esd``. One pair left 8.5 V across the grounds at 1.3 A, four
+       leave about 2.9 V and keep the common mode stable (K at least 2.8).
+     - Row ``clamp_ground_hbm`` (at most 5 V) and the stability rows. A
+       bench of the whole amplifier under a zap is not built yet and is on
+       the open items.
+   * - T2
+     - The bank switches' drains and sources would float with no DC path, so
+       a set bit would leave its switch barely on.
+     - Serious
+     - Already in the tank: a 20 kohm rppd holds each switch node at vss.
+       The list of changes given to the reviewer did not mention it.
+     - Row ``bank_node_dc`` (tank code sweep, at most 50 mV).
+   * - T3
+     - With a search at 27 C, ``reset`` could leave the rows measured at 27 C
+       while the bench prints the corner, or the search run at the corner.
+     - Minor
+     - The search sets 27 C after every ``reset`` and the supply through a
+       parameter, and each bench reads the search's and the measurement's
+       supply and temperature off the circuit.
+     - ``tests/test_conditions.py`` and ``tests/test_trim.py``.
+   * - T4
+     - With the trim at 27 C, temperature drift joins the 60 MHz peak budget,
+       which by hand reaches 60.3 MHz at ss_hot.
+     - Minor
+     - The drift is measured, not budgeted: every corner's ``peak`` row is
+       taken at its own temperature with the codes kept at 27 C.
+     - Locked row ``peak`` at every corner (worst 45 MHz at ss_cold).

@@ -66,3 +66,7 @@ The testbench `benches/rppd_noise.sp` compares the output noise of a kit rppd (w
 - Every `meas` result is printed as a figure and judged, so the ESD testbench takes peaks with `vecmax` instead.
 - A current sense resistor of 1 mohm could not resolve microamperes against 1.5 V, so currents are read from the supply source.
 - A `.noise` run with a single frequency point gives scalar vectors and no integrated-noise plot. The noise testbench therefore refers to the spectra by plot name (noise1 to noise4) and never indexes them.
+
+## Ground pair
+
+`vss_rf`, the emitter coils' own ground pad, is joined to `vss` by four anti-parallel pairs of diodevss_2kv, so a zap between `vss_rf` and any other pin reaches the clamp through diodes. With one pair the bench's 2 kV pulse into `vss_rf` left 8.5 V across the grounds, because the diode model's series resistance is about 5.7 ohm. Four pairs leave 2.9 V at tt (`hbm_ground_peak_v`), and the common mode stays stable with their capacitance. Whether the drivers' emitter-base junctions take part of that pulse is not simulated.
