@@ -29,14 +29,14 @@ All figures are from `signoff run signoff/lna.toml` of 2026-12-23 on the schemat
 | Peak error at reset codes (MHz) | printed | 75 | 295 | 310 | 195 |
 | Noise figure (dB) | at most 4 | 1.77 | 1.61 | 2.68 | 1.25 |
 | Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -15.0 | -12.8 | -9.86 | -20.0 |
-| Gain change at -24 dBm (dB) | at most 1 | 0.19 | 0.21 | 0.18 | 0.19 |
-| Least Rollett K, worse mode | above 1 | 4.25 | 4.27 | 7.01 | 2.77 |
-| Greatest delta, worse mode | below 1 | 0.43 | 0.45 | 0.40 | 0.50 |
+| Gain change at -24 dBm (dB) | at most 1 | 0.19 | 0.21 | 0.17 | 0.19 |
+| Least Rollett K, worse mode | above 1 | 3.87 | 3.86 | 4.84 | 2.79 |
+| Greatest delta, worse mode | below 1 | 0.48 | 0.48 | 0.45 | 0.52 |
 | Transient gain at -40 dBm (dB) | at least 13 | 15.69 | 16.28 | 14.04 | 16.73 |
 | Supply current, reset codes (mA) | at most 19 at tt | 15.86 | 15.64 | 15.45 | 15.48 |
 | Kept tank code, bias code | | 011, 000 | 000, 000 | 000, 000 | 110, 000 |
 
-Ten fixed-seed mismatch samples at tt gave 15.07 to 17.03 dB of gain and at most 0.10 dB of imbalance between the halves. The supply current settled within 2 % before the end of the 10 us ramp at every corner. The model rows (agreement with the transistors, IIP3 and the trim residual) are not measured, because the Python model is not built yet.
+Ten fixed-seed mismatch samples at tt gave 15.07 to 17.03 dB of gain and at most 0.11 dB of imbalance between the halves. The supply current settled within 2 % before the end of the 10 us ramp at every corner. The model rows (agreement with the transistors, IIP3 and the trim residual) are not measured, because the Python model is not built yet.
 
 ## Ports of `lna`
 

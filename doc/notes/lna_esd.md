@@ -12,6 +12,7 @@ The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by o
 | rf_n | inout | Negative RF pad |
 | vcc | inout | Supply rail, 1.425 to 1.575 V |
 | vss | inout | Ground rail |
+| vss_rf | inout | Ground pad of the emitter coils, joined to vss by the ground pair |
 
 | Instance | Device | Size | Reason |
 |----------|--------|------|--------|
