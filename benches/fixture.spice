@@ -3,6 +3,10 @@
 .param tc2=1 tc1=0 tc0=0 bc2=1 bc1=0 bc0=0
 .param supply_v={vdd}
 
+* Add 1 Tohm from every node to ground. Without it the operating point of
+* one trim step failed at ss_passives_fast, with ngspice's stepping stalled.
+.option rshunt=1e12
+
 * Bond wires from the board to the chip. ngspice turns every node named gnd
 * into node 0, in subcircuits too, so the chip's ground is vss inside the
 * amplifier and chip_gnd here.

@@ -144,7 +144,7 @@ changes, and who worked by hand calculation from the model cards.
      - Serious
      - Four anti-parallel pairs of diodevss_2kv between vss_rf and vss, in
        ``lna_esd``. One pair left 8.5 V across the grounds at 1.3 A, four
-       leave about 2.9 V and keep the common mode stable (K at least 2.8).
+       leave about 2.9 V and keep the common mode stable (K at least 2.79).
      - Row ``clamp_ground_hbm`` (at most 5 V) and the stability rows. A
        bench of the whole amplifier under a zap is not built yet and is on
        the open items.
