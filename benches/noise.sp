@@ -9,7 +9,8 @@ ferro-tune noise bench: noise figure at 5.2 GHz after trim
 vsupply supply 0 {supply_v}
 
 * Source resistors are noiseless here: their share is added below at 290 K,
-* whatever the corner's temperature.
+* whatever the corner's temperature. The mixer load's 2 kohm stays noisy,
+* so the total output noise also counts the mixer's input resistance.
 .param vin_cm=0
 vsrc_p src_p 0 dc {vin_cm} ac 0.5
 vsrc_n src_n 0 dc {vin_cm} ac 0.5 180
