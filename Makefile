@@ -7,15 +7,19 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := lna_esd lna_cascode lna_bias lna_tank lna_buffer
+CELLS := lna_esd lna_decap lna_cascode lna_bias lna_tank lna_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := ac noise tran stability startup
 CROSSINGS := ss_cold ff_hot_low ff_passives_slow ss_passives_fast
 BLOCK_BENCHES := ac tank_sweep bias buffer esd_clamp
 
-.PHONY: all netlists typical test sizing crossings schematics clean
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
 
-all: netlists typical
+.PHONY: all netlists layouts typical test sizing crossings schematics clean
+
+all: netlists layouts typical
 
 # netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -27,6 +31,19 @@ build/xschem/%.spice: design/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# draw each cell from its script, with the kit's device cells in build/layout
+layouts: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl layout/%.devices layout/devices.py
+	@mkdir -p build/layout
+	@echo "drawing $*"
+	@KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd CELL=$* -rd TABLE=layout/$*.devices \
+	  -rd OUT=build/layout/$*_devices.gds -r layout/devices.py >build/layout/$*_devices.log 2>&1 \
+	  || { cat build/layout/$*_devices.log; exit 1; }
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 </dev/null \
+	  || { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "no layout in $@"; exit 1; }
+
 # run the amplifier benches at typical
 typical: netlists
 	@for bench in $(BENCHES); do \
@@ -34,7 +51,7 @@ typical: netlists
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-test: netlists
+test: netlists layouts
 	$(SIGNOFF) run $(CONFIG)
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending

@@ -70,7 +70,7 @@ def cascode():
 
 
 def tank():
-    sheet = Sheet("lna_tank: fixed capacitors, load resistors, 3-bit bank, vcc decoupling")
+    sheet = Sheet("lna_tank: fixed capacitors, load resistors, 3-bit bank")
     ports = ["tank_p", "tank_n", "tc2", "tc1", "tc0", "vcc", "vss"]
     for index, net in enumerate(ports):
         sheet.port(index, net)
@@ -107,17 +107,24 @@ def tank():
                     f"ng={SWITCH_FINGERS * units} m=1",
                     {"d": f"sw{bit}_p", "g": gate, "s": f"sw{bit}_n", "b": "vss"},
                     "width scales with the bit so every bit has the same Q" if bit == 0 else None)
+    return sheet
+
+
+def decap():
+    sheet = Sheet("lna_decap: vcc decoupling and supply snubber")
+    for index, net in enumerate(["vcc", "vss"]):
+        sheet.port(index, net)
     for index in range(DECOUPLING_UNITS):
-        sheet.place("cap_cmim", 120 * index, 1700,
+        sheet.place("cap_cmim", 120 * index, 0,
                     f"name=Cdecouple{index} model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1",
                     {"c0": "vcc", "c1": "vss"},
                     "vcc decoupling, 3.8 pF a unit" if index == 0 else None)
     for index in range(SNUBBER_UNITS):
-        sheet.place("cap_cmim", 120 * index, 2000,
+        sheet.place("cap_cmim", 120 * index, 300,
                     f"name=Csnubber{index} model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1",
                     {"c0": "vcc", "c1": "snubber"},
                     "30 pF in series with 8 ohm damps the vcc bond wire's resonance" if index == 0 else None)
-    sheet.place("rppd", 120 * SNUBBER_UNITS + 60, 2000,
+    sheet.place("rppd", 120 * SNUBBER_UNITS + 60, 300,
                 f"name=Rsnubber model=rppd spiceprefix=X w=30e-6 l=0.8e-6 m=1 b=0 body=vss",
                 {"p": "snubber", "m": "vss"},
                 "8 ohm, near the square root of 1 nH over 15 pF")
@@ -136,13 +143,14 @@ DECOUPLING_UNITS = 4
 SNUBBER_UNITS = 8
 
 
-# lna_cascode and lna_tank are rows of repeated PDK devices, so this script
+# lna_cascode, lna_tank and lna_decap are rows of repeated PDK devices, so this script
 # places them and labels every pin. Edit the sizes here and run make
 # schematics; the .sch files it writes are committed beside it.
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     cascode().write(out / "lna_cascode.sch")
     tank().write(out / "lna_tank.sch")
+    decap().write(out / "lna_decap.sch")
 
 
 if __name__ == "__main__":

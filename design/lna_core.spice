@@ -1,4 +1,4 @@
-* ferro-tune core: the five leaf cells and their nets
+* ferro-tune core: the leaf cells and their nets
 
 * Estimated wire loads until the core is drawn. Each RF net is taken as
 * 100 to 200 um of Metal3 to Metal5 at about 0.1 fF/um over substrate, so
@@ -9,6 +9,7 @@
 xesd pad_p pad_n vcc vss vss_rf lna_esd
 xcascode bin_p bin_n e_p e_n tank_p tank_n vbias vcasc vss lna_cascode
 xtank tank_p tank_n tc2 tc1 tc0 vcc vss lna_tank
+xdecap vcc vss lna_decap
 xbuffer tank_p tank_n out_p out_n vsink vcc vss lna_buffer
 xbias iref bc2 bc1 bc0 vbias vcasc vsink vcc vss lna_bias
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_tank: fixed capacitors, load resistors, 3-bit bank, vcc decoupling (written by design/draw_cells.py)} -400 -700 0 0 0.4 0.4 {}
+T {lna_tank: fixed capacitors, load resistors, 3-bit bank (written by design/draw_cells.py)} -400 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -600 0 0 {name=p0 lab=tank_p}
 C {iopin.sym} -400 -570 0 0 {name=p1 lab=tank_n}
 C {iopin.sym} -400 -540 0 0 {name=p2 lab=tc2}
@@ -118,45 +118,3 @@ C {lab_pin.sym} 2520 1270 0 0 {name=l65 lab=sw2_p}
 C {lab_pin.sym} 2480 1300 0 0 {name=l66 lab=tc2}
 C {lab_pin.sym} 2520 1330 0 0 {name=l67 lab=sw2_n}
 C {lab_pin.sym} 2520 1300 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1700 0 0 {name=Cdecouple0 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 0 1670 0 0 {name=l69 lab=vcc}
-C {lab_pin.sym} 0 1730 0 0 {name=l70 lab=vss}
-T {vcc decoupling, 3.8 pF a unit} 40 1655 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 120 1700 0 0 {name=Cdecouple1 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 120 1670 0 0 {name=l71 lab=vcc}
-C {lab_pin.sym} 120 1730 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 1700 0 0 {name=Cdecouple2 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 240 1670 0 0 {name=l73 lab=vcc}
-C {lab_pin.sym} 240 1730 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 1700 0 0 {name=Cdecouple3 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 360 1670 0 0 {name=l75 lab=vcc}
-C {lab_pin.sym} 360 1730 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=Csnubber0 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l77 lab=vcc}
-C {lab_pin.sym} 0 2030 0 0 {name=l78 lab=snubber}
-T {30 pF in series with 8 ohm damps the vcc bond wire's resonance} 40 1955 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 120 2000 0 0 {name=Csnubber1 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 120 1970 0 0 {name=l79 lab=vcc}
-C {lab_pin.sym} 120 2030 0 0 {name=l80 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 240 2000 0 0 {name=Csnubber2 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 240 1970 0 0 {name=l81 lab=vcc}
-C {lab_pin.sym} 240 2030 0 0 {name=l82 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 360 2000 0 0 {name=Csnubber3 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 360 1970 0 0 {name=l83 lab=vcc}
-C {lab_pin.sym} 360 2030 0 0 {name=l84 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 480 2000 0 0 {name=Csnubber4 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 480 1970 0 0 {name=l85 lab=vcc}
-C {lab_pin.sym} 480 2030 0 0 {name=l86 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=Csnubber5 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 600 1970 0 0 {name=l87 lab=vcc}
-C {lab_pin.sym} 600 2030 0 0 {name=l88 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 720 2000 0 0 {name=Csnubber6 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 720 1970 0 0 {name=l89 lab=vcc}
-C {lab_pin.sym} 720 2030 0 0 {name=l90 lab=snubber}
-C {sg13g2_pr/cap_cmim.sym} 840 2000 0 0 {name=Csnubber7 model=cap_cmim spiceprefix=X w=50e-6 l=50e-6 m=1}
-C {lab_pin.sym} 840 1970 0 0 {name=l91 lab=vcc}
-C {lab_pin.sym} 840 2030 0 0 {name=l92 lab=snubber}
-C {sg13g2_pr/rppd.sym} 1020 2000 0 0 {name=Rsnubber model=rppd spiceprefix=X w=30e-6 l=0.8e-6 m=1 b=0 body=vss}
-C {lab_pin.sym} 1020 1970 0 0 {name=l93 lab=snubber}
-C {lab_pin.sym} 1020 2030 0 0 {name=l94 lab=vss}
-T {8 ohm, near the square root of 1 nH over 15 pF} 1060 1955 0 0 0.25 0.25 {}
