@@ -27,6 +27,10 @@ set untrimmed = "$&peak_error_untrimmed_mhz"
 
 .include $ROOT/benches/conditions.ctl
 
+* supply current with the kept codes, from the operating point above
+let supply_trimmed_ma = -i(vsupply) * 1e3
+print supply_trimmed_ma
+
 * tester's sweep, 5 MHz steps, 5.2 GHz at index 100
 ac lin 201 4.7g 5.7g
 let gain = mag(v(out_p) - v(out_n)) / 0.5

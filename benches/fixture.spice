@@ -2,6 +2,7 @@
 
 .param tc2=1 tc1=0 tc0=0 bc2=1 bc1=0 bc0=0
 .param supply_v={vdd}
+.param iref_current=100u
 
 * Add 1 Tohm from every node to ground. Without it the operating point of
 * one trim step failed at ss_passives_fast, with ngspice's stepping stalled.
@@ -21,7 +22,7 @@ lbond_rf bond_rf rf_gnd 1n
 xlna rfin_p rfin_n out_p out_n vcc chip_gnd rf_gnd iref tc2 tc1 tc0 bc2 bc1 bc0 lna
 
 * chip reference current into its pin
-iiref 0 iref 100u
+iiref 0 iref {iref_current}
 
 * static trim pins through 1 kohm
 vtc2 tc2_drive 0 {vlogic*tc2}

@@ -12,6 +12,7 @@ PINS = {
     "rppd": {"p": (0, -30), "m": (0, 30)},
     "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
     "sg13_lv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "sg13_hv_pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
 }
 
 
@@ -131,6 +132,98 @@ def decap():
     return sheet
 
 
+def bias():
+    sheet = Sheet("lna_bias: reference mirror with 3-bit trim, cascode divider, sink reference")
+    ports = ["iref", "bc2", "bc1", "bc0", "vbias", "vcasc", "vsink", "vcc", "vss"]
+    for index, net in enumerate(ports):
+        sheet.port(index, net)
+
+    # reference and trim legs
+    def units(name, count, nx, pins, x, y, note):
+        for index in range(count):
+            sheet.place("npn13G2", x + 60 * (index % 16), y + 80 * (index // 16),
+                        f"name={name}{index} model=npn13G2 spiceprefix=X Nx={nx}", pins,
+                        note if index == 0 else None)
+
+    units("Qref", REFERENCE_UNITS, 10, {"c": "iref", "b": "iref", "e": "vss", "s": "vss"}, 0, 0,
+          "100 uA over 100 emitters sets 1 uA a trim emitter")
+    units("Qfixed", FIXED_LEG_UNITS, 4, {"c": "trim_sum", "b": "iref", "e": "vss", "s": "vss"}, 0, 200,
+          "fixed leg, 84 emitters")
+    for bit in range(3):
+        count = TRIM_UNIT * 2 ** bit
+        units(f"Qbit{bit}_", count, 1, {"c": "trim_sum", "b": "iref", "e": f"emitter{bit}", "s": "vss"},
+              0, 500 + 300 * bit, f"bit {bit}: {count} single emitters")
+        sheet.place("sg13_lv_nmos", 1100, 500 + 300 * bit,
+                    f"name=Mbit{bit} model=sg13_lv_nmos spiceprefix=X w={20 * 2 ** bit}e-6 l=0.13e-6 "
+                    f"ng={2 * 2 ** bit} m=1",
+                    {"d": f"emitter{bit}", "g": f"bc{bit}", "s": "vss", "b": "vss"},
+                    "wide enough to drop under 1 mV" if bit == 0 else None)
+
+    # trim mirror and driver reference
+    sheet.place("sg13_hv_pmos", 0, 1600,
+                "name=Mtrim model=sg13_hv_pmos spiceprefix=X w=160e-6 l=0.5e-6 ng=16 m=1",
+                {"d": "trim_sum", "g": "trim_sum", "s": "vcc", "b": "vcc"},
+                "10 um fingers keep Vsg low at ss_cold")
+    sheet.place("sg13_hv_pmos", 200, 1600,
+                f"name=Mbias model=sg13_hv_pmos spiceprefix=X w={BIAS_FINGERS * 10}e-6 l=0.5e-6 "
+                f"ng={BIAS_FINGERS} m=1",
+                {"d": "vbias", "g": "trim_sum", "s": "vcc", "b": "vcc"},
+                "finger count sets the driver current scale")
+    units("Qb", BIAS_DIODE_UNITS, 1, {"c": "vbias", "b": "base_qb", "e": "vss", "s": "vss"}, 400, 1600,
+          "four single emitters, 1:20 to one driver")
+    sheet.place("rppd", 700, 1600,
+                "name=Rb model=rppd spiceprefix=X w=0.5e-6 l=20.6e-6 m=1 b=9 body=vss",
+                {"p": "vbias", "m": "base_qb"},
+                "20 x 5 kohm plus 8 kohm of base-current compensation")
+    sheet.place("cap_cmim", 900, 1600,
+                "name=Cbias model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1",
+                {"c0": "vbias", "c1": "vss"})
+
+    # sink reference
+    units("Qsink", SINK_REFERENCE_UNITS, 10, {"c": "sink_ref", "b": "iref", "e": "vss", "s": "vss"},
+          0, 1900, "50 uA for the sink branch")
+    sheet.place("sg13_hv_pmos", 400, 1900,
+                "name=Msink model=sg13_hv_pmos spiceprefix=X w=60e-6 l=0.5e-6 ng=6 m=1",
+                {"d": "sink_ref", "g": "sink_ref", "s": "vcc", "b": "vcc"})
+    sheet.place("sg13_hv_pmos", 600, 1900,
+                "name=Mvsink model=sg13_hv_pmos spiceprefix=X w=240e-6 l=0.5e-6 ng=24 m=1",
+                {"d": "vsink", "g": "sink_ref", "s": "vcc", "b": "vcc"},
+                "1:4, 200 uA into the sink diode")
+    units("Qv", SINK_DIODE_UNITS, 1, {"c": "vsink", "b": "base_qv", "e": "vss", "s": "vss"}, 800, 1900,
+          "two single emitters, 1:10 to each buffer sink pair")
+    sheet.place("rppd", 1000, 1900,
+                f"name=Rv model=rppd spiceprefix=X w=0.5e-6 l={SINK_COMPENSATION_L}e-6 m=1 b=0 body=vss",
+                {"p": "vsink", "m": "base_qv"},
+                "offsets the sink base currents")
+    sheet.place("cap_cmim", 1200, 1900,
+                "name=Csink model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1",
+                {"c0": "vsink", "c1": "vss"})
+
+    # cascode divider
+    sheet.place("rppd", 0, 2200,
+                "name=Rtop model=rppd spiceprefix=X w=4e-6 l=3e-6 m=1 b=0 body=vss",
+                {"p": "vcc", "m": "vcasc"},
+                "length sets the ratio, about 0.08 % per 0.1 um")
+    sheet.place("rppd", 0, 2400,
+                "name=Rbottom model=rppd spiceprefix=X w=4e-6 l=38e-6 m=1 b=2 body=vss",
+                {"p": "vcasc", "m": "vss"})
+    for index in (1, 2):
+        sheet.place("cap_cmim", 100 + 120 * index, 2300,
+                    f"name=Ccasc{index} model=cap_cmim spiceprefix=X w=58e-6 l=58e-6 m=1",
+                    {"c0": "vcasc", "c1": "vss"})
+    return sheet
+
+
+# bias sizes
+REFERENCE_UNITS = 10
+FIXED_LEG_UNITS = 21
+TRIM_UNIT = 8
+BIAS_FINGERS = 31
+BIAS_DIODE_UNITS = 4
+SINK_REFERENCE_UNITS = 5
+SINK_DIODE_UNITS = 2
+SINK_COMPENSATION_L = 11
+
 # tank sizes
 FIXED_UNITS = 3
 FIXED_SIDE = 24.4
@@ -143,7 +236,7 @@ DECOUPLING_UNITS = 4
 SNUBBER_UNITS = 8
 
 
-# lna_cascode, lna_tank and lna_decap are rows of repeated PDK devices, so this script
+# lna_cascode, lna_bias, lna_tank and lna_decap are rows of repeated PDK devices, so this script
 # places them and labels every pin. Edit the sizes here and run make
 # schematics; the .sch files it writes are committed beside it.
 def main():
@@ -151,6 +244,7 @@ def main():
     cascode().write(out / "lna_cascode.sch")
     tank().write(out / "lna_tank.sch")
     decap().write(out / "lna_decap.sch")
+    bias().write(out / "lna_bias.sch")
 
 
 if __name__ == "__main__":
