@@ -15,7 +15,8 @@ BLOCK_BENCHES := ac tank_sweep bias buffer esd_clamp
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/lna_*.tcl))
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layouts typical test sizing crossings schematics clean
 
@@ -43,6 +44,11 @@ build/layout/%.mag: layout/%.tcl layout/%.devices layout/devices.py
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 </dev/null \
 	  || { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "no layout in $@"; exit 1; }
+
+build/layout/%.gds: build/layout/%.mag layout/write_gds.tcl
+	@cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/write_gds.tcl \
+	  >$*_gds.log 2>&1 </dev/null || { cat $*_gds.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*_gds.log; echo "no GDS in $@"; exit 1; }
 
 # run the amplifier benches at typical
 typical: netlists

@@ -1,0 +1,5 @@
+# Stream out one drawn cell
+gds readonly true
+load $::env(CELL)
+gds write $::env(CELL).gds
+quit -noprompt

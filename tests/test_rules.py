@@ -1,0 +1,95 @@
+import subprocess
+import sys
+import tomllib
+
+import klayout.db as klayout
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "layout"))
+import rules  # noqa: E402
+
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "rule_layouts.toml").read_text())
+
+
+def build(path, boxes, name="top"):
+    layout = klayout.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer, datatype, box in boxes:
+        cell.shapes(layout.layer(layer, datatype)).insert(klayout.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def measure(tmp_path, *names):
+    paths = [build(tmp_path / f"{name}.gds", CASES[name]["boxes"], name) for name in names]
+    return rules.measure(paths, report=print)
+
+
+@pytest.mark.parametrize("name", [name for name, case in CASES.items() if "error" not in case])
+def test_known_answer(tmp_path, name):
+    case = CASES[name]
+    print(f"{name}: {case['about']}")
+    figures = measure(tmp_path, name)
+    for key in ("lub_worst_um", "wide_space_worst_um"):
+        if key in case:
+            assert figures[key] == pytest.approx(case[key], abs=0.01)
+    for key in ("lub_violations", "wide_space_violations"):
+        if key in case:
+            assert figures[key] == case[key]
+
+
+def test_tie_distance_worst_in_either_order(tmp_path):
+    forward = measure(tmp_path, "tie_inside", "tie_outside")
+    backward = measure(tmp_path, "tie_outside", "tie_inside")
+    for figures in (forward, backward):
+        assert figures["lub_worst_um"] == pytest.approx(20.1, abs=0.01)
+        assert figures["lub_violations"] == 1
+
+
+def test_spacing_worst_in_either_order(tmp_path):
+    forward = measure(tmp_path, "metal1_wide_clear", "metal1_wide_close")
+    backward = measure(tmp_path, "metal1_wide_close", "metal1_wide_clear")
+    for figures in (forward, backward):
+        assert figures["wide_space_worst_um"] == pytest.approx(0.21, abs=0.005)
+        assert figures["wide_space_margin_um"] == pytest.approx(-0.01, abs=0.005)
+        assert figures["wide_space_violations"] == 1
+
+
+def test_no_tie_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match=CASES["no_tie"]["error"]):
+        measure(tmp_path, "no_tie")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="no such layout"):
+        rules.measure([tmp_path / "absent.gds"], report=print)
+
+
+def test_garbled_layout_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is no stream" * 8)
+    with pytest.raises(rules.RuleError):
+        rules.measure([garbled], report=print)
+
+
+def test_layout_without_n_plus_fails(tmp_path):
+    metal_only = build(tmp_path / "metal.gds", [[8, 0, [0, 0, 1, 5]]])
+    with pytest.raises(rules.RuleError, match="measured nothing"):
+        rules.measure([metal_only], report=print)
+
+
+def test_command_prints_figures_and_fails_on_missing_file(tmp_path):
+    good = build(tmp_path / "good.gds", CASES["tie_inside"]["boxes"])
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(good)],
+                            capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "lub_worst_um = 19.9" in result.stdout
+    assert "lub_violations = 0" in result.stdout
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(good), str(tmp_path / "none.gds")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such layout" in result.stderr
