@@ -5,6 +5,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_esd lna_decap lna_cascode lna_bias lna_tank lna_buffer
@@ -18,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts typical test sizing crossings schematics clean
+.PHONY: all netlists layouts layout-plots typical test sizing crossings schematics clean
 
 all: netlists layouts typical
 
@@ -50,6 +51,13 @@ build/layout/%.gds: build/layout/%.mag layout/write_gds.tcl
 	  >$*_gds.log 2>&1 </dev/null || { cat $*_gds.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*_gds.log; echo "no GDS in $@"; exit 1; }
 
+# render each drawn cell for the datasheet
+layout-plots: layouts
+	@for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd GDS=build/layout/$$cell.gds \
+	    -rd OUT=doc/plots/layout_$$cell.png -r layout/render.py || exit 1; \
+	done
+
 # run the amplifier benches at typical
 typical: netlists
 	@for bench in $(BENCHES); do \
@@ -57,10 +65,16 @@ typical: netlists
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# sign off every configuration, then print the open items
 test: netlists layouts
-	$(SIGNOFF) run $(CONFIG)
-	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "== open items (signoff/pending)"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 	$(PYTHON) -m pytest -v tests
 
 sizing:
