@@ -145,7 +145,7 @@ def bias():
                         f"name={name}{index} model=npn13G2 spiceprefix=X Nx={nx}", pins,
                         note if index == 0 else None)
 
-    units("Qref", REFERENCE_UNITS, 10, {"c": "iref", "b": "iref", "e": "vss", "s": "vss"}, 0, 0,
+    units("Qref", REFERENCE_UNITS, 5, {"c": "iref", "b": "iref", "e": "vss", "s": "vss"}, 0, 0,
           "100 uA over 100 emitters sets 1 uA a trim emitter")
     units("Qfixed", FIXED_LEG_UNITS, 4, {"c": "trim_sum", "b": "iref", "e": "vss", "s": "vss"}, 0, 200,
           "fixed leg, 84 emitters")
@@ -180,22 +180,22 @@ def bias():
                 {"c0": "vbias", "c1": "vss"})
 
     # sink reference
-    units("Qsink", SINK_REFERENCE_UNITS, 10, {"c": "sink_ref", "b": "iref", "e": "vss", "s": "vss"},
-          0, 1900, "50 uA for the sink branch")
-    sheet.place("sg13_hv_pmos", 400, 1900,
+    units("Qsink", SINK_REFERENCE_UNITS, 5, {"c": "sink_ref", "b": "iref", "e": "vss", "s": "vss"},
+          0, 1900, "40 uA for the sink branch")
+    sheet.place("sg13_hv_pmos", 600, 1900,
                 "name=Msink model=sg13_hv_pmos spiceprefix=X w=60e-6 l=0.5e-6 ng=6 m=1",
                 {"d": "sink_ref", "g": "sink_ref", "s": "vcc", "b": "vcc"})
-    sheet.place("sg13_hv_pmos", 600, 1900,
-                "name=Mvsink model=sg13_hv_pmos spiceprefix=X w=240e-6 l=0.5e-6 ng=24 m=1",
+    sheet.place("sg13_hv_pmos", 800, 1900,
+                "name=Mvsink model=sg13_hv_pmos spiceprefix=X w=300e-6 l=0.5e-6 ng=30 m=1",
                 {"d": "vsink", "g": "sink_ref", "s": "vcc", "b": "vcc"},
-                "1:4, 200 uA into the sink diode")
-    units("Qv", SINK_DIODE_UNITS, 1, {"c": "vsink", "b": "base_qv", "e": "vss", "s": "vss"}, 800, 1900,
+                "1:5, 200 uA into the sink diode")
+    units("Qv", SINK_DIODE_UNITS, 1, {"c": "vsink", "b": "base_qv", "e": "vss", "s": "vss"}, 1000, 1900,
           "two single emitters, 1:10 to each buffer sink pair")
-    sheet.place("rppd", 1000, 1900,
+    sheet.place("rppd", 1200, 1900,
                 f"name=Rv model=rppd spiceprefix=X w=0.5e-6 l={SINK_COMPENSATION_L}e-6 m=1 b=0 body=vss",
                 {"p": "vsink", "m": "base_qv"},
                 "offsets the sink base currents")
-    sheet.place("cap_cmim", 1200, 1900,
+    sheet.place("cap_cmim", 1400, 1900,
                 "name=Csink model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1",
                 {"c0": "vsink", "c1": "vss"})
 
@@ -215,12 +215,12 @@ def bias():
 
 
 # bias sizes
-REFERENCE_UNITS = 10
+REFERENCE_UNITS = 20
 FIXED_LEG_UNITS = 21
 TRIM_UNIT = 8
 BIAS_FINGERS = 31
 BIAS_DIODE_UNITS = 4
-SINK_REFERENCE_UNITS = 5
+SINK_REFERENCE_UNITS = 8
 SINK_DIODE_UNITS = 2
 SINK_COMPENSATION_L = 11
 
