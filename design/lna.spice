@@ -1,11 +1,13 @@
 * ferro-tune: pads, coils and the core
 
-* Coil values come from make sizing (base and emitter coils) and from the
-* tank's 3.75 pF per side at 5.2 GHz (tank coil).
+* The base and emitter coils were first sized by make sizing, then set by a
+* sweep of the whole amplifier with the drawn cascode cell, whose extracted
+* input capacitance lowered Re(Zin). The design note "Match after layout"
+* keeps the sweep.
 * Each tank and emitter coil reaches the core through about 50 um of wiring,
 * taken as 30 pH and 0.1 ohm in series. The emitter coil was sized with it.
 .subckt lna rfin_p rfin_n out_p out_n vcc vss vss_rf iref tc2 tc1 tc0 bc2 bc1 bc0
-+ lb=2.67n le=139p lt=0.25n
++ lb=2.1n le=150p lt=0.25n
 
 * RF pads
 xpad_p rfin_p vss rf_pad c=60f
@@ -22,9 +24,16 @@ xlb_n rfin_n bin_n coil_q15 l={lb}
 xle_p vss_rf le_p coil_q15 l={le}
 xle_n vss_rf le_n coil_q15 l={le}
 lwire_e_p le_p we_p 30p
-rwire_e_p we_p e_p 0.1
+rwire_e_p we_p be_p 0.1
 lwire_e_n le_n we_n 30p
-rwire_e_n we_n e_n 0.1
+rwire_e_n we_n be_n 0.1
+
+* Drawn emitter bus of the cascode cell, fed at its centre, from a flat-bar
+* estimate of its outline. The extraction holds capacitance only.
+lbus_e_p be_p bus_e_p 1.2p
+rbus_e_p bus_e_p e_p 0.067
+lbus_e_n be_n bus_e_n 1.2p
+rbus_e_n bus_e_n e_n 0.067
 
 * tank coils with their wiring
 xlt_p vcc lt_p coil_q15 l={lt}
