@@ -1,0 +1,433 @@
+# lna_bias layout
+
+gds readonly true
+gds read lna_bias_devices.gds
+
+# Remove the previous drawing first, because load would open it and the
+# script would paint over the old wires.
+file delete -force lna_bias.mag
+load lna_bias
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    paint $layer
+}
+
+# Place a device with its origin at (x, y)
+proc place {name x y {orientation ""}} {
+    set x [format %.3f $x]
+    set y [format %.3f $y]
+    if {$orientation eq ""} {
+        getcell lna_bias_$name child 0 0 parent $x $y
+    } else {
+        getcell lna_bias_$name $orientation child 0 0 parent $x $y
+    }
+}
+
+# Join Metal1 and Metal2 over a strip, with the cuts inset from both
+proc via1 {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# Drop a via tower centred at (x, y) from one metal to a lower one
+# Metal6 is TopMetal1 and via5 is TopVia1 in the kit's Magic names. The
+# TopVia1 level always keeps 1 um pads, because its cut is 0.42 um.
+proc tower {x y top bottom {half 1.0}} {
+    for {set level $top} {$level > $bottom} {incr level -1} {
+        set below [expr {$level - 1}]
+        if {$level == 6} {
+            set pad 1.0
+            set cut 0.5
+        } else {
+            set pad $half
+            set cut [expr {$half - 0.2}]
+        }
+        rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        rect metal$below [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        rect via[expr {$level == 6 ? 5 : $below}] [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# Tie the substrate with a ptap1 whose origin is at (x, y)
+proc tap {x y} {
+    place tap $x $y
+}
+
+# Mirror array
+# Rows from the bottom: Nx, units, emitter net, collector net. Every base is
+# on iref. The trim legs and the fixed leg share one centroid with Qref and
+# Qsink on the array's middle row.
+set pitch 7.11
+set rows {
+    {5 4 vss sink_ref}
+    {5 5 vss iref}
+    {5 5 vss iref}
+    {4 3 vss trim_sum}
+    {4 4 vss trim_sum}
+    {1 8 emitter2 trim_sum}
+    {1 8 emitter1 trim_sum}
+    {1 8 emitter2 trim_sum}
+    {4 4 vss trim_sum}
+    {1 8 emitter0 trim_sum}
+    {4 3 vss trim_sum}
+    {1 8 emitter2 trim_sum}
+    {1 8 emitter1 trim_sum}
+    {1 8 emitter2 trim_sum}
+    {4 3 vss trim_sum}
+    {4 4 vss trim_sum}
+    {5 5 vss iref}
+    {5 5 vss iref}
+    {5 4 vss sink_ref}
+}
+set top_row [expr {[llength $rows] - 1}]
+set array_top [expr {$top_row * $pitch}]
+
+# Emitter trunks on Metal1 left of the array, collector and base trunks on
+# Metal2 right of it
+array set trunk {
+    vss {-37.4 -36.4}
+    emitter2 {-38.8 -38.0}
+    emitter1 {-40.2 -39.4}
+    emitter0 {-41.6 -40.8}
+    iref {36.2 37.0}
+    trim_sum {37.6 38.4}
+    sink_ref {39.0 39.8}
+}
+
+# Draw one row of unit npn13G2 with its three buses
+# The units abut, so the base and collector pads join on Metal1 and the
+# emitter straps on Metal2 across the rings between them.
+proc unit_row {y nx count emitter collector} {
+    global trunk
+    set width [expr {6.7 + 1.85 * ($nx - 1)}]
+    set first [expr {-$count * $width / 2.0 + 3.35}]
+    set last [expr {$first + ($count - 1) * $width}]
+    for {set unit 0} {$unit < $count} {incr unit} {
+        place unit$nx [expr {$first + $unit * $width}] $y
+    }
+    set strap_right [expr {$last + 0.925 + 1.85 * ($nx - 1)}]
+
+    # carry the emitters out to their Metal1 trunk on the left
+    lassign $trunk($emitter) left right
+    rect metal2 $left [expr {$y - 0.785}] $strap_right [expr {$y + 0.77}]
+    via1 $left [expr {$y - 0.7}] $right [expr {$y + 0.7}]
+
+    # carry base and collector out to their Metal2 trunks on the right
+    if {$nx == 1} {
+        set low 1.01
+        set high 1.25
+    } else {
+        set low 1.02
+        set high 1.46
+    }
+    lassign $trunk($collector) left right
+    rect metal1 [expr {$first - 0.925}] [expr {$y + $low}] $right [expr {$y + $high}]
+    rect metal2 $left [expr {$y + $low}] $right [expr {$y + $high}]
+    set middle [expr {$y + ($low + $high) / 2.0}]
+    rect via1 [expr {$left + 0.1}] [expr {$middle - 0.1}] [expr {$right - 0.1}] [expr {$middle + 0.1}]
+    lassign $trunk(iref) left right
+    rect metal1 [expr {$first - 0.975}] [expr {$y - 1.26}] $right [expr {$y - 1.02}]
+    rect via1 [expr {$left + 0.1}] [expr {$y - 1.24}] [expr {$right - 0.1}] [expr {$y - 1.04}]
+}
+
+puts "lna_bias: drawing the mirror array"
+set index 0
+foreach row $rows {
+    lassign $row nx count emitter collector
+    unit_row [expr {$index * $pitch}] $nx $count $emitter $collector
+    incr index
+}
+
+# Trunk spans, from the lowest to the highest row or jumper that they serve
+set bottom_bus_low -5.6
+set bottom_bus_high -4.6
+lassign $trunk(vss) left right
+rect metal1 $left $bottom_bus_low $right [expr {$array_top + 1.0}]
+foreach {net low high} [list \
+        emitter2 24.585 [expr {13 * $pitch + 0.7}] \
+        emitter1 38.805 [expr {12 * $pitch + 0.7}] \
+        emitter0 53.025 [expr {9 * $pitch + 0.7}]] {
+    lassign $trunk($net) left right
+    rect metal1 $left $low $right $high
+}
+lassign $trunk(iref) left right
+rect metal2 $left -1.26 $right [expr {$array_top + 1.46}]
+lassign $trunk(sink_ref) left right
+rect metal2 $left 1.02 $right [expr {$array_top + 1.46}]
+set mirror_y 118.0
+set sink_mirror_y 100.0
+lassign $trunk(trim_sum) left right
+rect metal2 $left [expr {3 * $pitch + 1.02}] $right [expr {$mirror_y - 0.9}]
+
+# Trim switches
+# Each switch hangs on the left of the emitter trunks. Its drain bar and its
+# vss bar leave on Metal2 in the gaps between array rows.
+proc trim_switch {name ng x y emitter} {
+    global trunk
+    puts "lna_bias: drawing switch $name"
+    place $name $x $y
+    set width [expr {0.51 * $ng + 0.3}]
+    set bar_right -43.0
+
+    # join the gates on a poly bar with a contact at its left end
+    set gate_right [expr {$x + 0.34 + 0.51 * ($ng - 1) + 0.13}]
+    rect poly [expr {$x - 1.2}] [expr {$y - 0.8}] $gate_right [expr {$y - 0.5}]
+    for {set finger 0} {$finger < $ng} {incr finger} {
+        set gate [expr {$x + 0.34 + 0.51 * $finger}]
+        rect poly $gate [expr {$y - 0.55}] [expr {$gate + 0.13}] [expr {$y - 0.1}]
+    }
+    rect poly [expr {$x - 1.2}] [expr {$y - 0.9}] [expr {$x - 0.7}] [expr {$y - 0.4}]
+    rect metal1 [expr {$x - 3.0}] [expr {$y - 0.8}] [expr {$x - 0.7}] [expr {$y - 0.5}]
+    rect pc [expr {$x - 1.03}] [expr {$y - 0.73}] [expr {$x - 0.87}] [expr {$y - 0.57}]
+
+    # sources down to the vss bar, drains up to the drain bar
+    for {set strap 0} {$strap <= $ng} {incr strap} {
+        set left [expr {$x + 0.07 + 0.51 * $strap}]
+        if {$strap % 2 == 0} {
+            rect metal1 $left [expr {$y - 1.2}] [expr {$left + 0.16}] $y
+        } else {
+            rect metal1 $left [expr {$y + 10.0}] [expr {$left + 0.16}] [expr {$y + 10.4}]
+        }
+    }
+    rect metal1 [expr {$x - 1.5}] [expr {$y - 2.6}] $bar_right [expr {$y - 1.2}]
+    rect metal1 $x [expr {$y + 10.4}] $bar_right [expr {$y + 11.0}]
+    tap [expr {$x - 1.4}] [expr {$y - 2.6}]
+    tap -44.6 [expr {$y - 2.6}]
+
+    # run both bars across to their trunks on Metal2
+    lassign $trunk($emitter) left right
+    via1 -43.8 [expr {$y + 10.4}] $bar_right [expr {$y + 11.0}]
+    rect metal2 -43.8 [expr {$y + 10.4}] $right [expr {$y + 11.0}]
+    via1 $left [expr {$y + 10.4}] $right [expr {$y + 11.0}]
+    lassign $trunk(vss) left right
+    via1 -43.8 [expr {$y - 2.2}] $bar_right [expr {$y - 1.6}]
+    rect metal2 -43.8 [expr {$y - 2.2}] $right [expr {$y - 1.6}]
+    via1 $left [expr {$y - 2.2}] $right [expr {$y - 1.6}]
+}
+
+trim_switch bit2 8 -48.38 14.185 emitter2
+trim_switch bit1 4 -46.34 28.405 emitter1
+trim_switch bit0 2 -45.32 42.625 emitter0
+
+# PMOS mirrors
+# Both devices of a pair sit in one row at the same finger pitch, the diode
+# on the left. Their gates share one poly bar below the fingers, the drains
+# leave downwards across it and the sources rise to the vcc bar, which
+# covers a row of ntap1 in the extended n-well.
+proc mirror_row {diode diode_ng output output_ng x y} {
+    # The gap keeps the two pSD regions 0.36 um apart (pSD.b).
+    set gap 0.14
+    puts "lna_bias: drawing the $diode and $output mirror"
+    set output_x [expr {$x + 0.88 * ($diode_ng + 1) + $gap}]
+    place $diode $x $y
+    place $output $output_x $y
+    set straps [expr {$diode_ng + $output_ng + 2}]
+    set right [expr {$x + 0.88 * ($straps - 1) + $gap + 0.3}]
+
+    # gates
+    set gate_right [expr {$right - 0.34}]
+    rect poly [expr {$x - 1.2}] [expr {$y - 0.55}] $gate_right [expr {$y - 0.25}]
+    for {set strap 0} {$strap < $straps - 1} {incr strap} {
+        if {$strap == $diode_ng} {
+            continue
+        }
+        set gate [expr {$x + 0.34 + 0.88 * $strap + ($strap > $diode_ng ? $gap : 0)}]
+        rect poly $gate [expr {$y - 0.3}] [expr {$gate + 0.5}] [expr {$y - 0.1}]
+    }
+    rect poly [expr {$x - 1.2}] [expr {$y - 0.6}] [expr {$x - 0.6}] [expr {$y - 0.2}]
+    rect metal1 [expr {$x - 1.2}] [expr {$y - 1.5}] [expr {$x - 0.6}] [expr {$y - 0.2}]
+    rect pc [expr {$x - 0.98}] [expr {$y - 0.48}] [expr {$x - 0.82}] [expr {$y - 0.32}]
+
+    # sources up, drains down
+    set diode_end 0
+    set output_start 0
+    set output_end 0
+    for {set strap 0} {$strap < $straps} {incr strap} {
+        set left [expr {$x + 0.07 + 0.88 * $strap + ($strap > $diode_ng ? $gap : 0)}]
+        if {$strap <= $diode_ng} {
+            set drain [expr {$strap % 2}]
+        } else {
+            set drain [expr {($strap - $diode_ng - 1) % 2}]
+        }
+        if {$drain} {
+            rect metal1 $left [expr {$y - 0.9}] [expr {$left + 0.16}] $y
+            if {$strap <= $diode_ng} {
+                set diode_end [expr {$left + 0.16}]
+            } else {
+                if {$output_start == 0} {
+                    set output_start $left
+                }
+                set output_end [expr {$left + 0.16}]
+            }
+        } else {
+            rect metal1 $left [expr {$y + 10.0}] [expr {$left + 0.16}] [expr {$y + 10.4}]
+        }
+    }
+    rect metal1 [expr {$x - 1.2}] [expr {$y - 1.5}] $diode_end [expr {$y - 0.9}]
+    rect metal1 $output_start [expr {$y - 1.5}] $output_end [expr {$y - 0.9}]
+
+    # vcc bar over the n-well ties
+    set well_right [expr {$right + 0.32}]
+    rect nwell [expr {$x - 0.62}] [expr {$y + 10.0}] $well_right [expr {$y + 13.3}]
+    rect metal1 [expr {$x - 0.5}] [expr {$y + 10.4}] $well_right [expr {$y + 13.0}]
+    for {set tie [expr {$x + 0.5}]} {$tie < $right - 1.0} {set tie [expr {$tie + 8.0}]} {
+        place ntap $tie [expr {$y + 11.7}]
+    }
+    return [list $output_start $output_end $well_right]
+}
+
+set mirror_x 43.0
+lassign [mirror_row trim 16 bias 31 $mirror_x $mirror_y] bias_left bias_right bias_well
+lassign [mirror_row sink 6 vsink 30 $mirror_x $sink_mirror_y] vsink_left vsink_right vsink_well
+
+# tie each diode to its trunk on Metal1, under the outer trunks
+lassign $trunk(trim_sum) left right
+via1 $left [expr {$mirror_y - 1.5}] $right [expr {$mirror_y - 0.9}]
+rect metal1 $right [expr {$mirror_y - 1.5}] [expr {$mirror_x - 1.2}] [expr {$mirror_y - 0.9}]
+lassign $trunk(sink_ref) left right
+via1 $left [expr {$sink_mirror_y - 1.5}] $right [expr {$sink_mirror_y - 0.9}]
+rect metal1 $right [expr {$sink_mirror_y - 1.5}] [expr {$mirror_x - 1.2}] [expr {$sink_mirror_y - 0.9}]
+
+# Vertical lines of the right column on Metal2
+set vss_line {40.4 41.2}
+set vsink_line {70.6 71.4}
+set vcc_line {78.0 79.5}
+set vbias_line {84.5 85.3}
+
+# vcc line from both vcc bars down to Rtop
+lassign $vcc_line left right
+rect metal2 $left 45.0 $right [expr {$mirror_y + 12.8}]
+via1 $left [expr {$mirror_y + 10.6}] $right [expr {$mirror_y + 12.8}]
+rect metal1 $vsink_well [expr {$sink_mirror_y + 10.4}] $right [expr {$sink_mirror_y + 13.0}]
+via1 $left [expr {$sink_mirror_y + 10.6}] $right [expr {$sink_mirror_y + 12.8}]
+
+# vbias line from the Mbias drains down to Qb and Rb
+lassign $vbias_line left right
+rect metal2 $left 89.0 $right [expr {$mirror_y - 0.9}]
+rect metal1 $bias_right [expr {$mirror_y - 1.5}] $right [expr {$mirror_y - 0.9}]
+via1 $left [expr {$mirror_y - 1.5}] $right [expr {$mirror_y - 0.9}]
+
+# vsink line from the Mvsink drains down to Qv and Rv, and up to the
+# Metal3 route from Csink
+lassign $vsink_line left right
+rect metal2 $left 65.0 $right 110.5
+via1 $left [expr {$sink_mirror_y - 1.5}] $right [expr {$sink_mirror_y - 0.9}]
+
+# Bias diode and sink diode
+# A short row of units each, emitters on the vss line, bases to their
+# compensation resistors.
+proc diode_row {y count} {
+    global vss_line
+    set first 46.35
+    set last [expr {$first + 6.7 * ($count - 1)}]
+    for {set unit 0} {$unit < $count} {incr unit} {
+        place unit1 [expr {$first + 6.7 * $unit}] $y
+    }
+    rect metal2 [lindex $vss_line 0] [expr {$y - 0.785}] [expr {$last + 0.925}] [expr {$y + 0.77}]
+    return [list [expr {$first - 0.975}] [expr {$first - 0.925}]]
+}
+
+puts "lna_bias: drawing the bias and sink diodes"
+set qb_y 91.0
+lassign [diode_row $qb_y 4] base_left collector_left
+lassign $vbias_line left right
+rect metal1 $collector_left [expr {$qb_y + 1.01}] $right [expr {$qb_y + 1.25}]
+rect via1 [expr {$left + 0.1}] [expr {$qb_y + 1.03}] [expr {$right - 0.1}] [expr {$qb_y + 1.23}]
+place rb 81.0 89.0 180
+rect metal1 $base_left [expr {$qb_y - 1.26}] 74.86 [expr {$qb_y - 1.02}]
+rect metal1 74.4 89.18 74.86 [expr {$qb_y - 1.02}]
+rect metal1 80.52 89.13 $right 89.43
+rect via1 [expr {$left + 0.1}] 89.18 [expr {$right - 0.1}] 89.38
+
+set qv_y 78.0
+lassign [diode_row $qv_y 2] base_left collector_left
+lassign $vsink_line left right
+rect metal1 $collector_left [expr {$qv_y + 1.01}] $right [expr {$qv_y + 1.25}]
+rect via1 [expr {$left + 0.1}] [expr {$qv_y + 1.03}] [expr {$right - 0.1}] [expr {$qv_y + 1.23}]
+place rv 58.5 65.6
+rect metal1 $base_left [expr {$qv_y - 1.26}] 58.98 [expr {$qv_y - 1.02}]
+rect metal1 58.52 65.17 $right 65.47
+rect via1 [expr {$left + 0.1}] 65.22 [expr {$right - 0.1}] 65.42
+
+# Cascode divider
+puts "lna_bias: drawing the cascode divider"
+place rbottom 73.5 -4.0
+place rtop 81.86 42.0
+rect metal1 81.88 39.74 85.84 41.87
+rect metal1 78.0 45.13 81.88 45.43
+lassign $vcc_line left right
+rect via1 [expr {$left + 0.1}] 45.18 [expr {$right - 0.1}] 45.38
+
+# vss bus under the array, with the right vss line and the Rbottom end
+lassign $trunk(vss) left right
+rect metal1 $left $bottom_bus_low 77.48 $bottom_bus_high
+rect metal1 73.52 $bottom_bus_low 77.48 -4.13
+lassign $vss_line left right
+rect metal2 $left $bottom_bus_low $right 95.0
+via1 $left $bottom_bus_low $right $bottom_bus_high
+foreach x {-30.0 -15.0 0.0 15.0 30.0 50.0 65.0} {
+    tap $x -5.49
+}
+
+# Decoupling capacitors over the circuit
+# Their Metal5 bottom plates join on Metal5 and drop to vss at two points.
+# Each top plate leaves on TopMetal1 across its own MIM edge to a via tower.
+puts "lna_bias: placing the decoupling capacitors"
+place cap58 -47.0 24.0
+place cap58 14.0 24.0
+place cap40 -12.0 88.0
+place cap40 32.0 88.0
+rect metal5 11.6 26.0 13.4 30.0
+rect metal5 28.6 90.0 31.4 94.0
+rect metal5 20.0 82.6 24.0 87.4
+rect metal5 -37.9 20.5 -35.9 23.4
+tower -36.9 21.7 5 1 0.5
+rect metal5 39.8 20.5 41.8 23.4
+tower 40.8 21.7 5 2 0.4
+
+# Ccasc1 and Ccasc2 to vcasc
+rect metal6 10.0 50.0 15.0 54.0
+rect metal6 71.0 41.0 77.5 45.0
+tower 76.0 43.0 6 1
+rect metal1 75.0 41.0 81.88 42.0
+
+# Cbias to vbias
+rect metal6 71.0 108.0 89.0 112.0
+tower 87.5 110.0 6 2
+lassign $vbias_line left right
+rect metal2 $right 109.5 86.5 110.5
+
+# Csink to vsink, with a Metal3 route across the array
+rect metal6 -22.0 108.0 -11.0 112.0
+tower -20.5 110.0 6 3
+rect metal3 -20.5 109.5 [lindex $vsink_line 1] 110.5
+lassign $vsink_line left right
+rect metal2 $left 109.5 $right 110.5
+rect via2 [expr {$left + 0.1}] 109.6 [expr {$right - 0.1}] 110.4
+
+# Ports in the schematic's order
+puts "lna_bias: labelling the ports"
+proc port_label {name layer x1 y1 x2 y2} {
+    box [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    label $name center $layer
+    port make
+}
+lassign $trunk(iref) left right
+port_label iref metal2 $left 60.0 $right 61.0
+port_label bc2 metal1 -51.38 13.385 -50.88 13.685
+port_label bc1 metal1 -49.34 27.605 -48.84 27.905
+port_label bc0 metal1 -48.32 41.825 -47.82 42.125
+lassign $vbias_line left right
+port_label vbias metal2 $left 100.0 $right 101.0
+port_label vcasc metal1 82.5 40.0 85.0 41.0
+lassign $vsink_line left right
+port_label vsink metal2 $left 85.0 $right 86.0
+port_label vcc metal1 60.0 [expr {$mirror_y + 11.0}] 62.0 [expr {$mirror_y + 12.5}]
+lassign $trunk(vss) left right
+port_label vss metal1 $left 60.0 $right 61.0
+
+save lna_bias
+writeall force
+quit -noprompt
