@@ -87,7 +87,7 @@ set array_top [expr {$top_row * $pitch}]
 # Emitter trunks on Metal1 left of the array, collector and base trunks on
 # Metal2 right of it
 array set trunk {
-    vss {-37.4 -36.4}
+    vss {-37.4 -34.6}
     emitter2 {-38.8 -38.0}
     emitter1 {-40.2 -39.4}
     emitter0 {-41.6 -40.8}
@@ -136,21 +136,28 @@ puts "lna_bias: drawing the mirror array"
 set index 0
 foreach row $rows {
     lassign $row nx count emitter collector
-    unit_row [expr {$index * $pitch}] $nx $count $emitter $collector
+    set y [expr {$index * $pitch}]
+    unit_row $y $nx $count $emitter $collector
+    set highest($emitter) $y
     incr index
 }
 
 # Trunk spans, from the lowest to the highest row or jumper that they serve
-set bottom_bus_low -5.6
+set bottom_bus_low -6.6
 set bottom_bus_high -4.6
 lassign $trunk(vss) left right
 rect metal1 $left $bottom_bus_low $right [expr {$array_top + 1.0}]
-foreach {net low high} [list \
-        emitter2 24.585 [expr {13 * $pitch + 0.7}] \
-        emitter1 38.805 [expr {12 * $pitch + 0.7}] \
-        emitter0 53.025 [expr {9 * $pitch + 0.7}]] {
+
+# Switches: name, fingers, origin, emitter net, gate pin
+set switches {
+    {bit2 8 -48.38 14.185 emitter2 bc2}
+    {bit1 4 -46.34 28.405 emitter1 bc1}
+    {bit0 2 -45.32 42.625 emitter0 bc0}
+}
+foreach item $switches {
+    lassign $item name ng x y net
     lassign $trunk($net) left right
-    rect metal1 $left $low $right $high
+    rect metal1 $left [expr {$y + 10.4}] $right [expr {$highest($net) + 0.7}]
 }
 lassign $trunk(iref) left right
 rect metal2 $left -1.26 $right [expr {$array_top + 1.46}]
@@ -168,7 +175,6 @@ proc trim_switch {name ng x y emitter} {
     global trunk
     puts "lna_bias: drawing switch $name"
     place $name $x $y
-    set width [expr {0.51 * $ng + 0.3}]
     set bar_right -43.0
 
     # join the gates on a poly bar with a contact at its left end
@@ -207,9 +213,9 @@ proc trim_switch {name ng x y emitter} {
     via1 $left [expr {$y - 2.2}] $right [expr {$y - 1.6}]
 }
 
-trim_switch bit2 8 -48.38 14.185 emitter2
-trim_switch bit1 4 -46.34 28.405 emitter1
-trim_switch bit0 2 -45.32 42.625 emitter0
+foreach item $switches {
+    trim_switch {*}[lrange $item 0 4]
+}
 
 # PMOS mirrors
 # Both devices of a pair sit in one row at the same finger pitch, the diode
@@ -279,7 +285,7 @@ proc mirror_row {diode diode_ng output output_ng x y} {
 }
 
 set mirror_x 43.0
-lassign [mirror_row trim 16 bias 31 $mirror_x $mirror_y] bias_left bias_right bias_well
+lassign [mirror_row trim 16 bias 31 $mirror_x $mirror_y] bias_left bias_right
 lassign [mirror_row sink 6 vsink 30 $mirror_x $sink_mirror_y] vsink_left vsink_right vsink_well
 
 # tie each diode to its trunk on Metal1, under the outer trunks
@@ -291,7 +297,7 @@ via1 $left [expr {$sink_mirror_y - 1.5}] $right [expr {$sink_mirror_y - 0.9}]
 rect metal1 $right [expr {$sink_mirror_y - 1.5}] [expr {$mirror_x - 1.2}] [expr {$sink_mirror_y - 0.9}]
 
 # Vertical lines of the right column on Metal2
-set vss_line {40.4 41.2}
+set vss_line {40.4 42.4}
 set vsink_line {70.6 71.4}
 set vcc_line {78.0 79.5}
 set vbias_line {84.5 85.3}
@@ -335,6 +341,7 @@ lassign [diode_row $qb_y 4] base_left collector_left
 lassign $vbias_line left right
 rect metal1 $collector_left [expr {$qb_y + 1.01}] $right [expr {$qb_y + 1.25}]
 rect via1 [expr {$left + 0.1}] [expr {$qb_y + 1.03}] [expr {$right - 0.1}] [expr {$qb_y + 1.23}]
+# Rb is turned over so that both of its contacts face the diode row.
 place rb 81.0 89.0 180
 rect metal1 $base_left [expr {$qb_y - 1.26}] 74.86 [expr {$qb_y - 1.02}]
 rect metal1 74.4 89.18 74.86 [expr {$qb_y - 1.02}]
@@ -416,17 +423,18 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 lassign $trunk(iref) left right
 port_label iref metal2 $left 60.0 $right 61.0
-port_label bc2 metal1 -51.38 13.385 -50.88 13.685
-port_label bc1 metal1 -49.34 27.605 -48.84 27.905
-port_label bc0 metal1 -48.32 41.825 -47.82 42.125
+foreach item $switches {
+    lassign $item name ng x y net pin
+    port_label $pin metal1 [expr {$x - 3.0}] [expr {$y - 0.8}] [expr {$x - 2.5}] [expr {$y - 0.5}]
+}
 lassign $vbias_line left right
 port_label vbias metal2 $left 100.0 $right 101.0
 port_label vcasc metal1 82.5 40.0 85.0 41.0
 lassign $vsink_line left right
 port_label vsink metal2 $left 85.0 $right 86.0
 port_label vcc metal1 60.0 [expr {$mirror_y + 11.0}] 62.0 [expr {$mirror_y + 12.5}]
-lassign $trunk(vss) left right
-port_label vss metal1 $left 60.0 $right 61.0
+lassign $vss_line left right
+port_label vss metal2 $left 84.0 $right 85.0
 
 save lna_bias
 writeall force

@@ -1,0 +1,124 @@
+# lna_bias layout
+
+The bias layout is 140.4 by 138.4 um (19,423 um², lna_bias.area_um2). It holds every device of the schematic as the kit's PCells, unchanged: 111 unit npn13G2, the three sg13_lv_nmos switches, the four sg13_hv_pmos mirror devices, the four rppd resistors and the four cap_cmim. The schematic did not change. The four capacitors lie on Metal5 and TopMetal1 over the circuit, which saves about 10,000 um² against placing them beside it.
+
+You build it with `make layouts`, which writes the device cells from `layout/lna_bias.devices` and runs `layout/lna_bias.tcl` in Magic into `build/layout/`. You check it with `signoff run signoff/lna_bias.toml`.
+
+## Floorplan
+
+The mirror array fills the middle of the cell. The trim switches sit to its left, beyond the emitter trunks. The PMOS mirrors, the bias and sink diodes and the four resistors form a column to its right, beyond the collector and base trunks. From the top of that column down you find Mtrim with Mbias, Msink with Mvsink, Qb with Rb, Qv with Rv, and the divider Rtop over Rbottom.
+
+## Mirror array
+
+The array has 19 rows at a pitch of 7.11 um, the height of the unit cell, so the rows and the units in a row abut. Every row is centred on x = 0. Row 9 is the middle of the array, and every device of the array has its centroid on that row and on x = 0 exactly, weighted by emitters.
+
+| Rows from the bottom | Device | Units per row | Emitter net |
+|---|---|---|---|
+| 0, 18 | Qsink | 4 of Nx=5 | vss |
+| 1, 2, 16, 17 | Qref | 5 of Nx=5 | vss |
+| 3, 10, 14 | Qfixed | 3 of Nx=4 | vss |
+| 4, 8, 15 | Qfixed | 4 of Nx=4 | vss |
+| 5, 7, 11, 13 | bit 2 | 8 of Nx=1 | emitter2 |
+| 6, 12 | bit 1 | 8 of Nx=1 | emitter1 |
+| 9 | bit 0 | 8 of Nx=1 | emitter0 |
+
+The fixed leg has 21 units, an odd number, so its rows cannot pair off evenly. The rows of three and four units are placed so that the sum of units times distance from row 9 is zero (3 × 6 + 4 × 5 + 4 × 1 = 3 × 1 + 3 × 5 + 4 × 6).
+
+Each row has three buses of its own. Because the units abut, the PCells' base and collector pads join into continuous Metal1 lines across the rings between the units, and the emitter straps join into one Metal2 line. No via is placed over a unit.
+
+| Net | Wiring |
+|---|---|
+| Emitters | Metal2 row strap, run out to the left onto its Metal1 trunk through a Via1 array: vss (2.8 um), emitter2, emitter1, emitter0 (0.8 um each), 0.6 um apart |
+| Bases (iref) | 0.24 um Metal1 line under each row, run out to the right onto the iref trunk |
+| Collectors | Metal1 line over each row (0.24 um for Nx=1, 0.44 um for Nx=4 and 5), run out to the right onto its trunk: iref for Qref, trim_sum, sink_ref |
+| Right trunks | Metal2, 0.8 um, 0.6 um apart: iref, trim_sum, sink_ref from the array outwards |
+
+The collector and base lines pass under the Metal2 trunks of other nets, and the emitter straps pass over the Metal1 trunks of other nets, so no bus crosses another on its own layer.
+
+## Trim switches
+
+The three switches stand in a column left of the emitter trunks, fingers vertical. The poly gates are joined by a bar below the fingers with one contact at its left end, where a short Metal1 stub carries the gate pin. The sources come down across the poly bar to a Metal1 vss bar that covers two ptap1 ties, and the drains go up to a Metal1 drain bar. Both bars reach their trunks on Metal2, placed in the gaps between array rows so that they cross only Metal1.
+
+## PMOS mirrors
+
+Each mirror is one row: the diode (Mtrim, Msink) on the left and the output device (Mbias, Mvsink) on the right, both the same way up, at the same 0.88 um finger pitch with a gap of 0.14 um more between the two PCells. One poly bar below the fingers joins the gates of both devices, with a contact at the left end. The drains come down across the poly bar to two Metal1 bars. The diode's bar is joined to the gate contact and continues on Metal1 to the trim_sum or sink_ref trunk. The sources rise to a 2.6 um Metal1 vcc bar. That bar covers a row of ntap1 ties (1 um wide, every 8 um) inside an n-well extended above the devices.
+
+## Right column
+
+| Net | Wiring |
+|---|---|
+| vcc | Metal2 line (1.5 um) from the Mtrim and Mbias vcc bar down past the Msink and Mvsink bar to the top of Rtop |
+| vbias | Metal2 line (0.8 um) from the Mbias drain bar down to the collector line of Qb and the outer contact of Rb |
+| vsink | Metal2 line (0.8 um) from the Mvsink drain bar down to the collector line of Qv and the lower contact of Rv |
+| base_qb, base_qv | Metal1 base line of the diode row straight onto the inner contact of its resistor. Rb is turned 180 degrees so both contacts face Qb |
+| vcasc | Metal1 junction of Rtop and Rbottom |
+| vss | Metal2 line (2 um) at the inner edge of the column, which takes the Qb and Qv emitter straps directly, and a 2 um Metal1 bus under the array from the vss trunk to the line and to the lower end of Rbottom |
+
+## Decoupling capacitors
+
+Ccasc1 and Ccasc2 lie side by side over the lower half of the cell, Csink and Cbias over the upper half. Their Metal5 bottom plates are joined by Metal5 tabs and drop to vss through via towers at two places, onto the vss trunk and onto the vss line. Each top plate leaves on TopMetal1 across its own MIM edge to a via tower outside every bottom plate. Ccasc2 reaches the vcasc junction and Cbias the vbias line at the right edge. Csink has a tower at the left of its plate, and a Metal3 route from it crosses the array to the vsink line. A TopMetal1 strip joins the top plates of Ccasc1 and Ccasc2.
+
+## Ports
+
+Every port is labelled in the top cell, on metal that covers the whole label. Coordinates are the label centres in um.
+
+| Port | Layer | Place |
+|---|---|---|
+| iref | Metal2 | iref trunk, (36.6, 60.5) |
+| bc2, bc1, bc0 | Metal1 | Gate stubs of the switches, (-51.13, 13.54), (-49.09, 27.76), (-48.07, 41.98) |
+| vbias | Metal2 | vbias line, (84.9, 100.5) |
+| vcasc | Metal1 | Junction of Rtop and Rbottom, (83.75, 40.5) |
+| vsink | Metal2 | vsink line, (71.0, 85.5) |
+| vcc | Metal1 | vcc bar of Mtrim and Mbias, (61.0, 129.75) |
+| vss | Metal2 | vss line between Qb and Qv, (41.4, 84.5) |
+
+You should join vss at its label, between Qb and Qv. The reason is given under Ground resistance below.
+
+## Substrate and well ties
+
+The cell has 13 ptap1 ties: two on the vss bar of each switch and seven under the bus below the array. The npn13G2 units carry their own substrate rings. The project's own measure (`layout/rules.py`) gives 11.84 um as the farthest distance from any N+ area outside a well to a tie, with no violation of the 20 um of LU.b. The ten ntap1 ties sit at most about 14 um from any PMOS diffusion.
+
+## Ground resistance
+
+The extraction is capacitance only, so the drops below are hand estimates with the typical sheet resistances (Metal1 0.110 ohm/sq, Metal2 0.088 ohm/sq) and the currents at code 100 at 27 C.
+
+Qb and Qv set vbias and vsink from their Vbe, so their emitters must sit close to the ground of the drivers and sinks that copy them. Every 1 mV between them moves the copied current by about 4 %. Their emitter straps therefore join the 2 um vss line directly, and the vss pin is labelled between the two rows. The emitters of Qb (214 uA) sit 0.10 to 0.22 mV above the pin, and those of Qv (about 195 uA) 0.19 to 0.23 mV, because the currents of the array and of Rbottom also come up the vss line below Qv. The drivers and sinks should therefore run about 0.4 to 0.9 % above the schematic's currents.
+
+The emitters of the mirror array return through the 2.8 um vss trunk, which is fed from the bus at its lower end. Its top row sits about 0.6 mV above its lower end, but this offset is common to Qref and the legs. Weighted by current, the fixed leg's emitters lie 34 uV above those of Qref (0.13 % less current) and those of Qsink 42 uV below (0.16 % more).
+
+## Results
+
+The figures come from `signoff sim` runs of the bias testbench at each corner, on the schematic (`--schematic`) and on the extracted netlist. The row bias_step requires bias_step_max_pct of at most 8 %.
+
+| Figure | tt sch. | tt ext. | ss_cold sch. | ss_cold ext. | ss_hot sch. | ss_hot ext. | ff_cold sch. | ff_cold ext. |
+|---|---|---|---|---|---|---|---|---|
+| driver_ma | 4.3965 | 4.392 | 4.3142 | 4.3107 | 4.1094 | 4.1081 | 4.4894 | 4.4794 |
+| bias_step_max_pct | 6.9018 | 6.901 | 6.8971 | 6.8974 | 6.8681 | 6.8681 | 6.8917 | 6.8827 |
+| bias_span_low_pct | -27.591 | -27.585 | -27.585 | -27.585 | -27.43 | -27.432 | -27.499 | -27.472 |
+| bias_span_high_pct | 20.705 | 20.702 | 20.679 | 20.684 | 20.481 | 20.485 | 20.666 | 20.64 |
+| bias_monotonic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| bias_block_ma | 0.8069 | 0.8069 | 0.7759 | 0.7759 | 0.77608 | 0.77608 | 0.84181 | 0.84181 |
+| sink_ma | 2.0267 | 2.0267 | 2.0207 | 2.0207 | 2.0426 | 2.0426 | 2.0126 | 2.0126 |
+| vcasc_ratio | 0.96756 | 0.96756 | 0.96668 | 0.96668 | 0.96683 | 0.96683 | 0.96812 | 0.96812 |
+
+bias_block_ma stays under the 1.0 mA budget at every corner, and it includes the 48 uA of the cascode stand-ins and the base currents of the loads.
+
+`signoff extract` gives 712.1 fF of wiring capacitance (lna_bias.wiring_fF). Most of it lies between the array buses and vss (iref 155 fF, trim_sum 80 fF, emitter2 52 fF). Every net of the cell carries DC only, so this capacitance does not enter the bias figures.
+
+## Problems met
+
+**Bias diode rebuilt as one device.** driver_ma reads 0.1 % (tt) to 0.22 % (ff_cold) lower on the extracted netlist than on the schematic. The cause is that signoff rebuilds Qb's four Nx=1 units as one npn13G2 with Nx=4 in the netlist it simulates, since Magic reports emitters rather than devices and 4 is also an Nx that the schematic uses. The schematic with Qb drawn as one Nx=4 device gives exactly the extracted figures at tt and ff_cold. The layout has four units, as the schematic has, and LVS matches them. Under mismatch, however, the rebuilt netlist would draw one area sample for Qb instead of four.
+
+**pSD spacing between the two PMOS of a mirror.** With both PCells at the common finger pitch, their pSD regions lay 0.22 um apart and DRC reported pSD.b (0.31 um). The output device now sits 0.14 um further out, which leaves 0.36 um.
+
+**Missing last finger of the output PMOS.** The first script counted one strap too few per mirror row, so the last drain strap and the last poly finger of Mbias and Mvsink were left unwired. LVS showed extra PMOS and unmatched nets. The strap count now includes both end straps of both devices.
+
+**No cut in a narrow via.** The Via1 from the outer contact of Rb to the vbias line was drawn over a 0.3 um strip with a 0.1 um inset, which left an area too small for a cut, and LVS reported vbias without its resistor end. The Metal1 now runs to the line and the Via1 is drawn over the line only, 0.2 um tall inside the 0.3 um strip.
+
+**Metal1 notch and enclosure.** DRC reported M1.b where the vcasc link met the corner of the via tower pad, and V1.c and V1.c1 where the Rv contact link stopped short of its via. Both links now cover their pads.
+
+**Least space beside a wide line.** `layout/rules.py` reports 2.04 um as the least space beside a wide line, although the Metal1 trunks of the array, all of them wider than 0.3 um, run 0.6 um apart over about 70 um. It appears to miss pairs in which both lines are wide. The kit's rule M1.e is written in the same form. By the script's coordinates, every space beside a wide line that it draws is 0.4 um or more, above the 0.22 um and 0.24 um of the rules.
+
+## Not checked
+
+Mismatch was not simulated, antenna and density rules were not run, and wire resistance was not extracted, so the ground drops above are hand estimates. The amplifier benches of `signoff/lna.toml` were not run with this layout, because that configuration does not point at it yet.
