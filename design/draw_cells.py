@@ -18,7 +18,7 @@ PINS = {
 class Sheet:
     def __init__(self, title):
         self.lines = [HEADER.rstrip("\n")]
-        self.labels = 0
+        self.labels = {}
         self.text(title + " (written by design/draw_cells.py)", -400, -700, 0.4)
 
     def text(self, words, x, y, size=0.25):
@@ -28,12 +28,13 @@ class Sheet:
     def port(self, index, net):
         self.lines.append(f"C {{iopin.sym}} -400 {-600 + 30 * index} 0 0 {{name=p{index} lab={net}}}")
 
-    def place(self, symbol, x, y, attributes, pins, note=None):
+    def place(self, symbol, x, y, attributes, pins, note=None, series="l"):
         self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}")
         for pin, net in pins.items():
             dx, dy = PINS[symbol][pin]
-            self.labels += 1
-            self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{self.labels} lab={net}}}")
+            self.labels[series] = self.labels.get(series, 0) + 1
+            self.lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 "
+                              f"{{name={series}{self.labels[series]} lab={net}}}")
         if note:
             self.text(note, x + 40, y - 45)
 
@@ -76,12 +77,15 @@ def tank():
         sheet.port(index, net)
     for side_index, side in enumerate(("p", "n")):
         y = side_index * 300
+        # Units beyond the third take labels of their own series, so the bank keeps
+        # the label numbers that the planted fault's patch expects.
         for index in range(FIXED_UNITS):
             sheet.place("cap_cmim", 120 * index, y,
                         f"name=Cfixed_{side}{index} model=cap_cmim spiceprefix=X w={FIXED_SIDE}e-6 "
                         f"l={FIXED_SIDE}e-6 m=1",
                         {"c0": f"tank_{side}", "c1": "vss"},
-                        "fixed share of about 3.75 pF per side, with 0.25 nH" if index == 0 else None)
+                        "fixed share of about 3.75 pF per side, with 0.25 nH" if index == 0 else None,
+                        series="l" if index < 3 else "lf")
         sheet.place("rppd", 120 * FIXED_UNITS + 60, y,
                     f"name=Rload_{side} model=rppd spiceprefix=X w={LOAD_W}e-6 l={LOAD_L}e-6 m=1 b=0 body=vss",
                     {"p": "vcc", "m": f"tank_{side}"},
@@ -132,8 +136,8 @@ def decap():
 
 
 # tank sizes
-FIXED_UNITS = 3
-FIXED_SIDE = 24.4
+FIXED_UNITS = 4
+FIXED_SIDE = 21.13
 LOAD_W = 20
 LOAD_L = 4
 BANK_SIDE = 9

@@ -12,34 +12,40 @@ C {iopin.sym} -400 -510 0 0 {name=p3 lab=tc1}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=tc0}
 C {iopin.sym} -400 -450 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -400 -420 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cfixed_p0 model=cap_cmim spiceprefix=X w=24.4e-6 l=24.4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cfixed_p0 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vss}
 T {fixed share of about 3.75 pF per side, with 0.25 nH} 40 -45 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=Cfixed_p1 model=cap_cmim spiceprefix=X w=24.4e-6 l=24.4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=Cfixed_p1 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
 C {lab_pin.sym} 120 -30 0 0 {name=l3 lab=tank_p}
 C {lab_pin.sym} 120 30 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=Cfixed_p2 model=cap_cmim spiceprefix=X w=24.4e-6 l=24.4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 240 0 0 0 {name=Cfixed_p2 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
 C {lab_pin.sym} 240 -30 0 0 {name=l5 lab=tank_p}
 C {lab_pin.sym} 240 30 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=Rload_p model=rppd spiceprefix=X w=20e-6 l=4e-6 m=1 b=0 body=vss}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=vcc}
-C {lab_pin.sym} 420 30 0 0 {name=l8 lab=tank_p}
-T {about 40 ohm with the coil loss gives 30 ohm per side, loaded Q 3.7} 460 -45 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Cfixed_n0 model=cap_cmim spiceprefix=X w=24.4e-6 l=24.4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=Cfixed_p3 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
+C {lab_pin.sym} 360 -30 0 0 {name=lf1 lab=tank_p}
+C {lab_pin.sym} 360 30 0 0 {name=lf2 lab=vss}
+C {sg13g2_pr/rppd.sym} 540 0 0 0 {name=Rload_p model=rppd spiceprefix=X w=20e-6 l=4e-6 m=1 b=0 body=vss}
+C {lab_pin.sym} 540 -30 0 0 {name=l7 lab=vcc}
+C {lab_pin.sym} 540 30 0 0 {name=l8 lab=tank_p}
+T {about 40 ohm with the coil loss gives 30 ohm per side, loaded Q 3.7} 580 -45 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=Cfixed_n0 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l9 lab=tank_n}
 C {lab_pin.sym} 0 330 0 0 {name=l10 lab=vss}
 T {fixed share of about 3.75 pF per side, with 0.25 nH} 40 255 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 120 300 0 0 {name=Cfixed_n1 model=cap_cmim spiceprefix=X w=24.4e-6 l=24.4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 120 300 0 0 {name=Cfixed_n1 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
 C {lab_pin.sym} 120 270 0 0 {name=l11 lab=tank_n}
 C {lab_pin.sym} 120 330 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=Cfixed_n2 model=cap_cmim spiceprefix=X w=24.4e-6 l=24.4e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 240 300 0 0 {name=Cfixed_n2 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
 C {lab_pin.sym} 240 270 0 0 {name=l13 lab=tank_n}
 C {lab_pin.sym} 240 330 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=Rload_n model=rppd spiceprefix=X w=20e-6 l=4e-6 m=1 b=0 body=vss}
-C {lab_pin.sym} 420 270 0 0 {name=l15 lab=vcc}
-C {lab_pin.sym} 420 330 0 0 {name=l16 lab=tank_n}
-T {about 40 ohm with the coil loss gives 30 ohm per side, loaded Q 3.7} 460 255 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 360 300 0 0 {name=Cfixed_n3 model=cap_cmim spiceprefix=X w=21.13e-6 l=21.13e-6 m=1}
+C {lab_pin.sym} 360 270 0 0 {name=lf3 lab=tank_n}
+C {lab_pin.sym} 360 330 0 0 {name=lf4 lab=vss}
+C {sg13g2_pr/rppd.sym} 540 300 0 0 {name=Rload_n model=rppd spiceprefix=X w=20e-6 l=4e-6 m=1 b=0 body=vss}
+C {lab_pin.sym} 540 270 0 0 {name=l15 lab=vcc}
+C {lab_pin.sym} 540 330 0 0 {name=l16 lab=tank_n}
+T {about 40 ohm with the coil loss gives 30 ohm per side, loaded Q 3.7} 580 255 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=Cbank0_p0 model=cap_cmim spiceprefix=X w=9e-6 l=9e-6 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l17 lab=tank_p}
 C {lab_pin.sym} 1200 630 0 0 {name=l18 lab=sw0_p}

@@ -1,0 +1,132 @@
+# lna_tank layout
+
+## Design
+
+The tank cell is drawn by `layout/lna_tank.tcl`, which places the kit's PCells listed in `layout/lna_tank.devices` and wires them in Magic. You rebuild it with `make layouts` and sign it off with `signoff run signoff/lna_tank.toml`. The cell is 112.4 um by 68.1 um (7650 um²). The differential axis runs vertically through x = 0, and the p half is the n half flipped about it, cell by cell, so the two halves are exact mirror images.
+
+Each half is three rows of capacitors under one TopMetal1 sheet (53.0 um by 67.7 um) that joins every top plate. The sheet is the tank strap, and the coil lands on it at the port label, at the centre of the half's capacitors.
+
+| Rows, from the top | y (um) | Contents of each half |
+|---|---|---|
+| Upper fixed row | 22.4 to 44.7 | Two fixed cap_cmim of 21.13 um |
+| Bank | 0 to 21.4 | Eight 9 um units in two rows of four, a dummy strip at the outer end |
+| Lower fixed row | -23.3 to -1.0 | Two fixed cap_cmim of 21.13 um |
+
+The fixed capacitors' Metal5 bottom plates are merged into one vss plane per row, and each plane runs across the axis to the other half. A Metal4 plane lies under each Metal5 plane, joined to it by 1642 Via4 cuts under every fixed capacitor. The strap therefore has its return directly below it in both fixed rows.
+
+The bank is common-centroid about the landing, which sits at the centre of the array.
+
+| Bank row | Column 0 (at the axis) | Column 1 | Column 2 | Column 3 | Outer end |
+|---|---|---|---|---|---|
+| Upper | bit 2 | bit 0 | bit 1 | bit 2 | dummy strip |
+| Lower | bit 2 | bit 1 | dummy | bit 2 | dummy strip |
+
+Bits 2 and 1 have their centroids at the array's centre. Bit 0, a single unit, is half a pitch off in each direction. The dummy strip (3 um by 20.2 um) gives the outer column the same capacitor edge at 2.8 um as the inner columns see. Both dummies have their two plates on the tank node (the bottom plate is tied to the strap through TopVia1), so LVS drops them as shorted dummies. The bank plates reach their switch over Metal4 tracks 2 to 3 um wide, with Via4 under the plates.
+
+The three switches sit on the axis, bit 2 at the bottom, then bit 1 and bit 0. Their fingers run across the axis, so every source and drain strip has one end on each side. The p side's Metal1 comb takes the even strips and the n side's comb the odd ones, which is the only place where the halves differ. The gates are joined by a poly loop around both finger ends and contacted on the axis. Each gate line has its own route along the axis: tc2 on Metal2 to the bottom edge, tc1 on Metal3 and tc0 on Metal2 to the top edge.
+
+The devices under the capacitors are as follows.
+
+- The three hold resistors of each half run outward from their switch's comb under the bank and end on a Metal2 vss riser at 47 um that joins both fixed rows' planes.
+- The load resistor of each half lies under the dummy strip. Its inner end is stacked up to the strip's bottom plate and so to the strap, and its outer end goes down to a Metal3 vcc bus under the lower fixed row, which joins both halves.
+- Two ptap1 pairs on the axis, below the bit 2 switch and above the bit 0 switch, are stacked up to the vss planes. No switch diffusion is farther than 12 um from a tie.
+
+| Port | Layer | Place |
+|---|---|---|
+| `tank_p`, `tank_n` | TopMetal1 | Landing at x = -24.8 um and +24.8 um, y = 10.7 um |
+| `tc2` | Metal2 | Bottom edge, on the axis |
+| `tc1` | Metal3 | Top edge, on the axis |
+| `tc0` | Metal2 | Top edge, on the axis |
+| `vcc` | Metal3 | vcc bus, bottom, on the axis |
+| `vss` | Metal5 | Upper fixed row's plane, on the axis |
+
+## Schematic change
+
+The fixed capacitors are four units of 21.13 um per side in place of three of 24.4 um, so that each half is two units wide and the landings come 49.6 um apart. By the kit's cap_cmim coefficients (1.5 fF/um² and 0.04 fF/um) the four units give 2692.4 fF against 2690.8 fF, 0.06 % more. `design/draw_cells.py` still writes all fixed units of a side ahead of its load resistor. The fourth unit's labels take a series of their own (`lf1` to `lf4`), so the bank keeps the label numbers that the planted fault `tests/faults/bank_bits_crossed.patch` expects. The patch applies 6 lines lower than before.
+
+## Tank loop estimate
+
+Capacitance-only extraction sees no inductance or resistance, so the drawn loop is estimated from the geometry. Carry these per side, in series with each half's capacitors, beside the 30 pH and 0.1 ohm of coil wiring.
+
+| Per side | Value |
+|---|---|
+| Series inductance | 7.5 pH |
+| Series resistance | 0.03 ohm |
+
+The stack and sheet resistances come from the kit's typical interconnect technology file (the ITF of the SG13G2 open PDK). TopMetal1 is 2.0 um thick at 0.018 ohm/sq, with 1.34 um of oxide over Metal5. Metal5 to Metal2 are 0.49 um thick at 0.088 ohm/sq. A TopVia1 cut is 2.2 ohm, Via1 to Via4 are 9 ohm each and a TopVia2 cut is 1.1 ohm.
+
+Inductance. The tank current enters the strap at the landing, passes through the capacitors into the return plane, and crosses the axis to the other half, where the two returns meet in differential mode. Two terms make up the loop.
+
+1. Between the two landings, the strap and the plane together carry the whole current across the cell. As a flat conductor of length l = 49.6 um (landing to landing) and width w = 68.1 um (the cell's height), its partial self-inductance is L = (μ0 / 2π) l [ln(2l / w) + 1/2 + 0.2235 w / l] = 11.7 pH, or 5.9 pH per side.
+2. At the landing the current spreads out from the coil's lead over the plane. For a strap a height h above its return, L = (μ0 h / 2π) ln(R / r0), with h = 2.59 um (TopMetal1 to Metal5 centres), r0 = 2 um (a 4 um lead) and R = 10.7 um (landing to the fixed rows), which gives 0.9 pH per side.
+
+The hand sum is 6.8 pH per side. A partial-element model of the same sheets was also solved at 5.2 GHz, with the strap, the Metal5 and Metal4 return (taken as one sheet of 0.044 ohm/sq midway between them) and each fixed capacitor's current spread over its plate, on cells of 2 to 3 um. It gave 14.3 to 14.9 pH for the whole loop, 7.1 to 7.5 pH per side, so 7.5 pH is carried. An 8 um lead lowers it by about 0.25 pH per side. The model was a numeric aid run by hand and is not part of the project. The bank units lie under the strap around the landing, so their share of the current sees less of the loop than the fixed units do.
+
+Term 1 dominates, and it grows with the distance between the landings. The first floor plan had halves 57.4 um wide (three 17.25 um fixed units in each fixed row, and a full dummy column), with landings 61.4 um apart. By the same formula that gives 8.8 pH per side.
+
+Resistance, per side:
+
+| Part | Estimate | mohm |
+|---|---|---|
+| Strap | Radial from the landing, (ρ / 2π) ln(R / r0) = 4.8 mohm, plus 1.5 mohm into the fixed rows. TopMetal1 is 1.5 skin depths thick at 5.2 GHz, so times 1.5 | 9.5 |
+| Return plane | Metal5 and Metal4 in parallel (0.044 ohm/sq), a load spread along 45.7 um of each 22.3 um row to the axis: ρ l / (3 w) = 30 mohm per row, two rows in parallel, plus 2 mohm across the axis strip | 17 |
+| Vias | 1642 Via4 under each fixed capacitor, four capacitors | 1.4 |
+| MIM contact | 256 Vmim cuts per fixed unit would give 8.6 mohm at the TopVia1 value (the ITF lists no Vmim). The kit's cap_cmim model already holds 55 mohm in series per device (13.8 mohm per side), so nothing is added | 0 |
+| Sum | | 28 |
+
+The partial-element model gave 25.5 mohm per side with DC sheet resistances. If the coil arrives on TopMetal2, its TopVia2 array at the landing belongs to the coil wiring. At 1.1 ohm a cut, it needs about 110 cuts to stay under 10 mohm.
+
+Each bank bit also has its Metal4 track in series when it is set. The longest, from the outer bit 2 units to the axis (43 um by 3 um), is 1.3 ohm and about 33 pH. Neither is in the extracted netlist.
+
+## Extracted capacitance
+
+Magic's extraction adds 339.5 fF of wiring capacitance to the cell (`lna_tank.wiring_fF`). The part on the tank nodes, per node, is listed below.
+
+| Between | fF |
+|---|---|
+| tank_p or tank_n and vss | 34.95 |
+| tank node and its bit 2, bit 1 and bit 0 switch nodes | 12.8, 5.1, 1.9 |
+| tank node and vcc | 3.1 |
+| tank node and its load resistor's body | 2.7 |
+| tank_p and tank_n | 2.3 |
+
+The switch nodes gain capacitance too (for bit 2, 11 fF to vss and 10.6 fF across the switch), which raises the bank's capacitance when it is off. At tt the bench reads 50.7 fF more differential capacitance on the extracted cell than on the schematic at code 000, and 32.3 fF more at code 111. That is about 101 fF and 65 fF per side, and the tank must be centred with it in.
+
+## Testbench
+
+`benches/tank_bank.sp` instantiates `lna_tank` with vcc from {vdd} and the code pins driven from {vlogic} through 1 kohm. Both tank nodes sit at vdd in DC, as through the coils, and are driven in antiphase through 1 ohm each. For each code from 000 to 111, set with `alterparam` and `reset`, it runs one AC point at 5.2 GHz. It takes the differential capacitance, between tank_p and tank_n, from the imaginary part of the admittance. The capacitance per side is twice that.
+
+| Figure | Meaning |
+|---|---|
+| `bank_step_min_ff` | Least differential capacitance step between adjacent codes |
+| `bank_step_max_ff` | Largest differential capacitance step between adjacent codes |
+| `bank_cap_ff` | Differential capacitance at code 100 |
+| `bank_monotonic` | 1 if every step is positive |
+
+The row `bank_step` asks for `bank_step_min_ff` of at least 38 fF, which is 80 % of the least schematic value over the four corners (47.50 fF at ff_cold).
+
+## Results
+
+The figures come from `signoff sim` runs of the bench on 2026-12-24 and from the `signoff run` of the same day, which ended SIGNOFF PASS. DRC found no violation, and LVS matched 33 devices and 7 ports.
+
+| Corner | Schematic step min | Schematic step max | Schematic at code 100 | Extracted step min | Extracted step max | Extracted at code 100 | Monotonic |
+|---|---|---|---|---|---|---|---|
+| tt | 53.34 | 55.81 | 1616.2 | 48.18 | 54.85 | 1659.9 | 1 |
+| ss_cold | 59.15 | 61.67 | 1773.9 | 53.75 | 60.63 | 1818.0 | 1 |
+| ss_hot | 58.96 | 61.49 | 1774.3 | 53.50 | 60.47 | 1818.5 | 1 |
+| ff_cold | 47.50 | 49.90 | 1457.7 | 42.65 | 49.01 | 1500.7 | 1 |
+
+All values are differential, in fF. On the extracted cell, bit 0's step depends on the other bits. At ff_cold it is 46.5 fF with them off and 42.65 fF with both on, because its switch nodes couple 4 fF to bit 1's and 2.3 fF to bit 2's, and those become a virtual ground once their switch closes. The largest step does not grow, so half the largest step in the trim budget is unchanged.
+
+With the changed schematic, `signoff run signoff/lna.toml` ended SIGNOFF OPEN, with only the model's row open as listed in the pending items, and the planted fault was caught.
+
+The mismatch of the units was not simulated. Density and antenna rules were not run (signoff runs density only on cells marked for it). The amplifier's benches still simulate the tank's schematic, because `signoff/lna.toml` has no layout key for this cell yet. Neither the loop estimate nor the extracted capacitance is in them.
+
+## Problems met
+
+- A rebuild failed V3.b and V4.b near the vss risers. `load lna_tank` reopens the `.mag` of the last build, so the script painted over the old layout and left two via stacks on top of each other. The script now deletes `lna_tank.mag` before it loads the cell.
+- Splitting the fixed capacitors would have renumbered the bank's labels in `lna_tank.sch`, and the planted fault's patch would no longer apply. The added units' labels now take their own series.
+- With the fourth fixed unit written after the bank, the stability bench of the amplifier lost its operating point at ss_hot (a singular matrix at the cascode HBTs' substrate nodes, and gmin and source stepping failed), although nothing had changed in DC. The netlist order alone decided it, because the same devices written in the original order converge. The fixed units are therefore written together ahead of the load, as before. That operating point is fragile, and a change of the tank netlist, such as the extracted one, can trip it again.
+- A Metal3 vss plane was tried under the bank, to give the strap a return across the bank row as well. The partial-element model showed that it lowers the loop by only 0.13 pH per side, while it added 15 fF from bit 2's switch nodes to vss and cut the least step by 3 %. It was removed.
+- The loop inductance is set mostly by the distance between the two landings, not by the strap. The first floor plan, with three 17.25 um fixed units per row and a full dummy column, put the landings 61.4 um apart. Halves two fixed units wide bring them to 49.6 um, at the cost of a dummy strip in place of a dummy column.
+- A via box in Magic gives its metals only 0.005 um of enclosure. Every via box is therefore painted with metal at least 0.05 um larger on each side, or lies inside a larger plane.
