@@ -152,7 +152,7 @@ def bias():
     units("Qref", REFERENCE_UNITS, 5, {"c": "iref", "b": "iref", "e": "vss", "s": "vss"}, 0, 0,
           "100 uA over 100 emitters sets 1 uA a trim emitter")
     units("Qfixed", FIXED_LEG_UNITS, 4, {"c": "trim_sum", "b": "iref", "e": "vss", "s": "vss"}, 0, 200,
-          "fixed leg, 84 emitters")
+          f"fixed leg, {4 * FIXED_LEG_UNITS} emitters")
     for bit in range(3):
         count = TRIM_UNIT * 2 ** bit
         units(f"Qbit{bit}_", count, 1, {"c": "trim_sum", "b": "iref", "e": f"emitter{bit}", "s": "vss"},
@@ -165,7 +165,8 @@ def bias():
 
     # trim mirror and driver reference
     sheet.place("sg13_hv_pmos", 0, 1600,
-                "name=Mtrim model=sg13_hv_pmos spiceprefix=X w=160e-6 l=0.5e-6 ng=16 m=1",
+                f"name=Mtrim model=sg13_hv_pmos spiceprefix=X w={TRIM_FINGERS * 10}e-6 l=0.5e-6 "
+                f"ng={TRIM_FINGERS} m=1",
                 {"d": "trim_sum", "g": "trim_sum", "s": "vcc", "b": "vcc"},
                 "10 um fingers keep Vsg low at ss_cold")
     sheet.place("sg13_hv_pmos", 200, 1600,
@@ -220,9 +221,10 @@ def bias():
 
 # bias sizes
 REFERENCE_UNITS = 20
-FIXED_LEG_UNITS = 21
-TRIM_UNIT = 8
-BIAS_FINGERS = 31
+FIXED_LEG_UNITS = 31
+TRIM_UNIT = 12
+TRIM_FINGERS = 24
+BIAS_FINGERS = 33
 BIAS_DIODE_UNITS = 4
 SINK_REFERENCE_UNITS = 8
 SINK_DIODE_UNITS = 2

@@ -285,7 +285,7 @@ proc mirror_row {diode diode_ng output output_ng x y} {
 }
 
 set mirror_x 43.0
-lassign [mirror_row trim 16 bias 31 $mirror_x $mirror_y] bias_left bias_right
+lassign [mirror_row trim 16 bias 33 $mirror_x $mirror_y] bias_left bias_right
 lassign [mirror_row sink 6 vsink 30 $mirror_x $sink_mirror_y] vsink_left vsink_right vsink_well
 
 # tie each diode to its trunk on Metal1, under the outer trunks

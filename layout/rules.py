@@ -127,12 +127,19 @@ def wide_spacing(layout, cell):
         if wide.is_empty():
             continue
         window = round((space + SPACE_WINDOW_UM) / layout.dbu)
+        # Shielding is off, because the wide part's own edges lie on the
+        # metal's and would hide every neighbour beyond them. Each gap then
+        # comes back from both sides, so pairs are counted once.
         pairs = metal.separation_check(wide, window, metrics=db.Metrics.Projection,
-                                       min_projection=round(run / layout.dbu) + 1)
+                                       min_projection=round(run / layout.dbu) + 1, shielded=False)
+        seen = set()
         for pair in pairs.each():
             distance = pair.distance() * layout.dbu
-            if distance <= 0:
+            key = tuple(sorted([(pair.first.p1.x, pair.first.p1.y, pair.first.p2.x, pair.first.p2.y),
+                                (pair.second.p1.x, pair.second.p1.y, pair.second.p2.x, pair.second.p2.y)]))
+            if distance <= 0 or key in seen:
                 continue
+            seen.add(key)
             if least is None or distance < least:
                 least = distance
             if margin is None or distance - space < margin:

@@ -54,6 +54,20 @@ boxes = [[1, 0, [0, 0, 1, 1]], [1, 0, [2, 0, 3, 1]], [14, 0, [1.9, -0.1, 3.1, 1.
          [8, 0, [0, 0, 0.5, 5]], [8, 0, [0.71, 2, 0.91, 2.9]]]
 wide_space_violations = 0
 
+[metal1_two_wide]
+about = "0.8 um and 2.8 um Metal1 trunks 0.6 um apart over 70 um, both wide"
+boxes = [[1, 0, [0, 0, 1, 1]], [1, 0, [2, 0, 3, 1]], [14, 0, [1.9, -0.1, 3.1, 1.1]],
+         [8, 0, [0, 0, 0.8, 70]], [8, 0, [1.4, 0, 4.2, 70]]]
+wide_space_worst_um = 0.6
+wide_space_violations = 0
+
+[metal1_two_wide_close]
+about = "the same trunks 0.2 um apart"
+boxes = [[1, 0, [0, 0, 1, 1]], [1, 0, [2, 0, 3, 1]], [14, 0, [1.9, -0.1, 3.1, 1.1]],
+         [8, 0, [0, 0, 0.8, 70]], [8, 0, [1.0, 0, 3.8, 70]]]
+wide_space_worst_um = 0.2
+wide_space_violations = 1
+
 [metal2_wide_close]
 about = "0.4 um Metal2 line, neighbour 0.23 um away over 5 um"
 boxes = [[1, 0, [0, 0, 1, 1]], [1, 0, [2, 0, 3, 1]], [14, 0, [1.9, -0.1, 3.1, 1.1]],
