@@ -4,6 +4,7 @@ ferro-tune stability bench: Rollett K and delta after trim, both modes
 .include $ROOT/design/lna_core.spice
 .include $ROOT/design/lna.spice
 .include $ROOT/benches/fixture.spice
+.include $ROOT/benches/solver.spice
 
 * supply
 vsupply supply 0 {supply_v}

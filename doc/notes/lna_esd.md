@@ -70,4 +70,8 @@ The testbench `benches/rppd_noise.sp` compares the output noise of a kit rppd (w
 
 ## Ground pair
 
-`vss_rf`, the emitter coils' own ground pad, is joined to `vss` by four anti-parallel pairs of diodevss_2kv, so a zap between `vss_rf` and any other pin reaches the clamp through diodes. With one pair the bench's 2 kV pulse into `vss_rf` left 8.5 V across the grounds, because the diode model's series resistance is about 5.7 ohm. Four pairs leave 2.9 V at tt (`hbm_ground_peak_v`), and the common mode stays stable with their capacitance. Whether the drivers' emitter-base junctions take part of that pulse is not simulated.
+`vss_rf`, the emitter coils' own ground pad, is joined to `vss` by four anti-parallel pairs of 2 kV diodes, so a zap between `vss_rf` and any other pin reaches the clamp through diodes. With one pair the bench's 2 kV pulse into `vss_rf` left 8.5 V across the grounds, because the diode model's series resistance is about 5.7 ohm.
+
+The kit's diodes carry their substrate pin (VSS) on the substrate, which is `vss`. The diodes that conduct with `vss_rf` below `vss` are diodevss_2kv with PAD on `vss_rf` and VSS on `vss`. The diodes that conduct with `vss_rf` above `vss` were first also diodevss_2kv, with VSS on `vss_rf`, which cannot be built: in silicon their substrate pin would tie `vss_rf` to `vss` through the substrate. They are now diodevdd_2kv with PAD on `vss_rf` and both VDD and VSS on `vss`, so every substrate pin is on `vss`.
+
+With this change the peak across the grounds on the bench's pulse rose from 2.9 V to 3.71 V at tt (`hbm_ground_peak_v`, `signoff sim` of 2026-12-24), against the 5 V row. Whether the drivers' emitter-base junctions take part of that pulse is not simulated, because no bench zaps the whole amplifier yet.
