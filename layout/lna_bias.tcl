@@ -59,23 +59,26 @@ proc tap {x y} {
 # Rows from the bottom: Nx, units, emitter net, collector net. Every base is
 # on iref. The trim legs and the fixed leg share one centroid with Qref and
 # Qsink on the array's middle row.
+# The fixed leg's 31 units split unevenly over six rows, and a single row of
+# six would pull its centroid off the middle. Its rows hold 5 units at 6, 5
+# and 1 rows below the middle and 6, 6 and 4 units at 1, 5 and 6 rows above.
 set pitch 7.11
 set rows {
     {5 4 vss sink_ref}
     {5 5 vss iref}
     {5 5 vss iref}
-    {4 3 vss trim_sum}
-    {4 4 vss trim_sum}
-    {1 8 emitter2 trim_sum}
-    {1 8 emitter1 trim_sum}
-    {1 8 emitter2 trim_sum}
-    {4 4 vss trim_sum}
-    {1 8 emitter0 trim_sum}
-    {4 3 vss trim_sum}
-    {1 8 emitter2 trim_sum}
-    {1 8 emitter1 trim_sum}
-    {1 8 emitter2 trim_sum}
-    {4 3 vss trim_sum}
+    {4 5 vss trim_sum}
+    {4 5 vss trim_sum}
+    {1 12 emitter2 trim_sum}
+    {1 12 emitter1 trim_sum}
+    {1 12 emitter2 trim_sum}
+    {4 5 vss trim_sum}
+    {1 12 emitter0 trim_sum}
+    {4 6 vss trim_sum}
+    {1 12 emitter2 trim_sum}
+    {1 12 emitter1 trim_sum}
+    {1 12 emitter2 trim_sum}
+    {4 6 vss trim_sum}
     {4 4 vss trim_sum}
     {5 5 vss iref}
     {5 5 vss iref}
@@ -87,13 +90,13 @@ set array_top [expr {$top_row * $pitch}]
 # Emitter trunks on Metal1 left of the array, collector and base trunks on
 # Metal2 right of it
 array set trunk {
-    vss {-37.4 -34.6}
-    emitter2 {-38.8 -38.0}
-    emitter1 {-40.2 -39.4}
-    emitter0 {-41.6 -40.8}
-    iref {36.2 37.0}
-    trim_sum {37.6 38.4}
-    sink_ref {39.0 39.8}
+    vss {-41.4 -38.6}
+    emitter2 {-42.8 -42.0}
+    emitter1 {-44.2 -43.4}
+    emitter0 {-45.6 -44.8}
+    iref {38.6 39.4}
+    trim_sum {40.0 40.8}
+    sink_ref {41.4 42.2}
 }
 
 # Draw one row of unit npn13G2 with its three buses
@@ -150,9 +153,9 @@ rect metal1 $left $bottom_bus_low $right [expr {$array_top + 1.0}]
 
 # Switches: name, fingers, origin, emitter net, gate pin
 set switches {
-    {bit2 8 -48.38 14.185 emitter2 bc2}
-    {bit1 4 -46.34 28.405 emitter1 bc1}
-    {bit0 2 -45.32 42.625 emitter0 bc0}
+    {bit2 8 -52.38 14.185 emitter2 bc2}
+    {bit1 4 -50.34 28.405 emitter1 bc1}
+    {bit0 2 -49.32 42.625 emitter0 bc0}
 }
 foreach item $switches {
     lassign $item name ng x y net
@@ -175,7 +178,7 @@ proc trim_switch {name ng x y emitter} {
     global trunk
     puts "lna_bias: drawing switch $name"
     place $name $x $y
-    set bar_right -43.0
+    set bar_right -47.0
 
     # join the gates on a poly bar with a contact at its left end
     set gate_right [expr {$x + 0.34 + 0.51 * ($ng - 1) + 0.13}]
@@ -200,16 +203,16 @@ proc trim_switch {name ng x y emitter} {
     rect metal1 [expr {$x - 1.5}] [expr {$y - 2.6}] $bar_right [expr {$y - 1.2}]
     rect metal1 $x [expr {$y + 10.4}] $bar_right [expr {$y + 11.0}]
     tap [expr {$x - 1.4}] [expr {$y - 2.6}]
-    tap -44.6 [expr {$y - 2.6}]
+    tap -48.6 [expr {$y - 2.6}]
 
     # run both bars across to their trunks on Metal2
     lassign $trunk($emitter) left right
-    via1 -43.8 [expr {$y + 10.4}] $bar_right [expr {$y + 11.0}]
-    rect metal2 -43.8 [expr {$y + 10.4}] $right [expr {$y + 11.0}]
+    via1 -47.8 [expr {$y + 10.4}] $bar_right [expr {$y + 11.0}]
+    rect metal2 -47.8 [expr {$y + 10.4}] $right [expr {$y + 11.0}]
     via1 $left [expr {$y + 10.4}] $right [expr {$y + 11.0}]
     lassign $trunk(vss) left right
-    via1 -43.8 [expr {$y - 2.2}] $bar_right [expr {$y - 1.6}]
-    rect metal2 -43.8 [expr {$y - 2.2}] $right [expr {$y - 1.6}]
+    via1 -47.8 [expr {$y - 2.2}] $bar_right [expr {$y - 1.6}]
+    rect metal2 -47.8 [expr {$y - 2.2}] $right [expr {$y - 1.6}]
     via1 $left [expr {$y - 2.2}] $right [expr {$y - 1.6}]
 }
 
@@ -284,8 +287,8 @@ proc mirror_row {diode diode_ng output output_ng x y} {
     return [list $output_start $output_end $well_right]
 }
 
-set mirror_x 43.0
-lassign [mirror_row trim 16 bias 33 $mirror_x $mirror_y] bias_left bias_right
+set mirror_x 45.4
+lassign [mirror_row trim 24 bias 33 $mirror_x $mirror_y] bias_left bias_right
 lassign [mirror_row sink 6 vsink 30 $mirror_x $sink_mirror_y] vsink_left vsink_right vsink_well
 
 # tie each diode to its trunk on Metal1, under the outer trunks
@@ -297,10 +300,10 @@ via1 $left [expr {$sink_mirror_y - 1.5}] $right [expr {$sink_mirror_y - 0.9}]
 rect metal1 $right [expr {$sink_mirror_y - 1.5}] [expr {$mirror_x - 1.2}] [expr {$sink_mirror_y - 0.9}]
 
 # Vertical lines of the right column on Metal2
-set vss_line {40.4 42.4}
-set vsink_line {70.6 71.4}
-set vcc_line {78.0 79.5}
-set vbias_line {84.5 85.3}
+set vss_line {42.8 44.8}
+set vsink_line {73.0 73.8}
+set vcc_line {80.4 81.9}
+set vbias_line {86.9 87.7}
 
 # vcc line from both vcc bars down to Rtop
 lassign $vcc_line left right
@@ -326,7 +329,7 @@ via1 $left [expr {$sink_mirror_y - 1.5}] $right [expr {$sink_mirror_y - 0.9}]
 # compensation resistors.
 proc diode_row {y count} {
     global vss_line
-    set first 46.35
+    set first 48.75
     set last [expr {$first + 6.7 * ($count - 1)}]
     for {set unit 0} {$unit < $count} {incr unit} {
         place unit1 [expr {$first + 6.7 * $unit}] $y
@@ -342,10 +345,10 @@ lassign $vbias_line left right
 rect metal1 $collector_left [expr {$qb_y + 1.01}] $right [expr {$qb_y + 1.25}]
 rect via1 [expr {$left + 0.1}] [expr {$qb_y + 1.03}] [expr {$right - 0.1}] [expr {$qb_y + 1.23}]
 # Rb is turned over so that both of its contacts face the diode row.
-place rb 81.0 89.0 180
-rect metal1 $base_left [expr {$qb_y - 1.26}] 74.86 [expr {$qb_y - 1.02}]
-rect metal1 74.4 89.18 74.86 [expr {$qb_y - 1.02}]
-rect metal1 80.52 89.13 $right 89.43
+place rb 83.4 89.0 180
+rect metal1 $base_left [expr {$qb_y - 1.26}] 77.26 [expr {$qb_y - 1.02}]
+rect metal1 76.8 89.18 77.26 [expr {$qb_y - 1.02}]
+rect metal1 82.92 89.13 $right 89.43
 rect via1 [expr {$left + 0.1}] 89.18 [expr {$right - 0.1}] 89.38
 
 set qv_y 78.0
@@ -353,28 +356,28 @@ lassign [diode_row $qv_y 2] base_left collector_left
 lassign $vsink_line left right
 rect metal1 $collector_left [expr {$qv_y + 1.01}] $right [expr {$qv_y + 1.25}]
 rect via1 [expr {$left + 0.1}] [expr {$qv_y + 1.03}] [expr {$right - 0.1}] [expr {$qv_y + 1.23}]
-place rv 58.5 65.6
-rect metal1 $base_left [expr {$qv_y - 1.26}] 58.98 [expr {$qv_y - 1.02}]
-rect metal1 58.52 65.17 $right 65.47
+place rv 60.9 65.6
+rect metal1 $base_left [expr {$qv_y - 1.26}] 61.38 [expr {$qv_y - 1.02}]
+rect metal1 60.92 65.17 $right 65.47
 rect via1 [expr {$left + 0.1}] 65.22 [expr {$right - 0.1}] 65.42
 
 # Cascode divider
 puts "lna_bias: drawing the cascode divider"
-place rbottom 73.5 -4.0
-place rtop 81.86 42.0
-rect metal1 81.88 39.74 85.84 41.87
-rect metal1 78.0 45.13 81.88 45.43
+place rbottom 75.9 -4.0
+place rtop 84.26 42.0
+rect metal1 84.28 39.74 88.24 41.87
+rect metal1 80.4 45.13 84.28 45.43
 lassign $vcc_line left right
 rect via1 [expr {$left + 0.1}] 45.18 [expr {$right - 0.1}] 45.38
 
 # vss bus under the array, with the right vss line and the Rbottom end
 lassign $trunk(vss) left right
-rect metal1 $left $bottom_bus_low 77.48 $bottom_bus_high
-rect metal1 73.52 $bottom_bus_low 77.48 -4.13
+rect metal1 $left $bottom_bus_low 79.88 $bottom_bus_high
+rect metal1 75.92 $bottom_bus_low 79.88 -4.13
 lassign $vss_line left right
 rect metal2 $left $bottom_bus_low $right 95.0
 via1 $left $bottom_bus_low $right $bottom_bus_high
-foreach x {-30.0 -15.0 0.0 15.0 30.0 50.0 65.0} {
+foreach x {-30.0 -15.0 0.0 15.0 30.0 52.4 67.4} {
     tap $x -5.49
 }
 
@@ -389,22 +392,22 @@ place cap40 32.0 88.0
 rect metal5 11.6 26.0 13.4 30.0
 rect metal5 28.6 90.0 31.4 94.0
 rect metal5 20.0 82.6 24.0 87.4
-rect metal5 -37.9 20.5 -35.9 23.4
-tower -36.9 21.7 5 1 0.5
-rect metal5 39.8 20.5 41.8 23.4
-tower 40.8 21.7 5 2 0.4
+rect metal5 -41.9 20.5 -39.9 23.4
+tower -40.9 21.7 5 1 0.5
+rect metal5 42.2 20.5 44.2 23.4
+tower 43.2 21.7 5 2 0.4
 
 # Ccasc1 and Ccasc2 to vcasc
 rect metal6 10.0 50.0 15.0 54.0
-rect metal6 71.0 41.0 77.5 45.0
-tower 76.0 43.0 6 1
-rect metal1 75.0 41.0 81.88 42.0
+rect metal6 71.0 41.0 79.9 45.0
+tower 78.4 43.0 6 1
+rect metal1 77.4 41.0 84.28 42.0
 
 # Cbias to vbias
-rect metal6 71.0 108.0 89.0 112.0
-tower 87.5 110.0 6 2
+rect metal6 71.0 108.0 91.4 112.0
+tower 89.9 110.0 6 2
 lassign $vbias_line left right
-rect metal2 $right 109.5 86.5 110.5
+rect metal2 $right 109.5 88.9 110.5
 
 # Csink to vsink, with a Metal3 route across the array
 rect metal6 -22.0 108.0 -11.0 112.0
@@ -429,10 +432,10 @@ foreach item $switches {
 }
 lassign $vbias_line left right
 port_label vbias metal2 $left 100.0 $right 101.0
-port_label vcasc metal1 82.5 40.0 85.0 41.0
+port_label vcasc metal1 84.9 40.0 87.4 41.0
 lassign $vsink_line left right
 port_label vsink metal2 $left 85.0 $right 86.0
-port_label vcc metal1 60.0 [expr {$mirror_y + 11.0}] 62.0 [expr {$mirror_y + 12.5}]
+port_label vcc metal1 62.4 [expr {$mirror_y + 11.0}] 64.4 [expr {$mirror_y + 12.5}]
 lassign $vss_line left right
 port_label vss metal2 $left 84.0 $right 85.0
 

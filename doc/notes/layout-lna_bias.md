@@ -1,12 +1,16 @@
 # lna_bias layout
 
-The bias layout is 140.4 by 138.4 um (19,423 um², lna_bias.area_um2). It holds every device of the schematic as the kit's PCells, unchanged: 111 unit npn13G2, the three sg13_lv_nmos switches, the four sg13_hv_pmos mirror devices, the four rppd resistors and the four cap_cmim. The schematic did not change. The four capacitors lie on Metal5 and TopMetal1 over the circuit, which saves about 10,000 um² against placing them beside it.
+The bias layout is 152.9 by 138.4 um (21,152 um², lna_bias.area_um2). It holds every device of the schematic as the kit's PCells, unchanged: 149 unit npn13G2, the three sg13_lv_nmos switches, the four sg13_hv_pmos mirror devices, the four rppd resistors and the four cap_cmim. The four capacitors lie on Metal5 and TopMetal1 over the circuit, which saves about 10,000 um² against placing them beside it.
+
+The trim bits hold 12, 24 and 48 single-emitter units, so one LSB is 12 instances, and the fixed leg holds 31 units of Nx=4. The LSB grew from 8 units because the kit's mismatch model draws the area of every npn13G2 instance with its own 10 % sigma whatever its Nx, so the code step under mismatch is set by the number of instances per LSB. The schematic with 8 units gave 8.2 % as the greatest step in ten fixed-seed mismatch samples at ss_hot, against the 8 % of bias_step. Mtrim grew from 16 to 24 fingers in step with the trim sum.
 
 You build it with `make layouts`, which writes the device cells from `layout/lna_bias.devices` and runs `layout/lna_bias.tcl` in Magic into `build/layout/`. You check it with `signoff run signoff/lna_bias.toml`.
 
 ## Floorplan
 
 The mirror array fills the middle of the cell. The trim switches sit to its left, beyond the emitter trunks. The PMOS mirrors, the bias and sink diodes and the four resistors form a column to its right, beyond the collector and base trunks. From the top of that column down you find Mtrim with Mbias, Msink with Mvsink, Qb with Rb, Qv with Rv, and the divider Rtop over Rbottom.
+
+The bit rows (80.4 um) are the widest rows of the array, 9.9 um wider than the Qref rows. The emitter trunks and the switches are placed 4 um further left than in the first drawing, and the right trunks and the whole right column 2.4 um further right, which leaves the array's clearances to its trunks at 0.78 um (Metal1, left) and 0.83 um (Metal2, right). The top mirror row, 7 um longer with the larger Mtrim, sets the right edge of the cell.
 
 ## Mirror array
 
@@ -16,13 +20,14 @@ The array has 19 rows at a pitch of 7.11 um, the height of the unit cell, so the
 |---|---|---|---|
 | 0, 18 | Qsink | 4 of Nx=5 | vss |
 | 1, 2, 16, 17 | Qref | 5 of Nx=5 | vss |
-| 3, 10, 14 | Qfixed | 3 of Nx=4 | vss |
-| 4, 8, 15 | Qfixed | 4 of Nx=4 | vss |
-| 5, 7, 11, 13 | bit 2 | 8 of Nx=1 | emitter2 |
-| 6, 12 | bit 1 | 8 of Nx=1 | emitter1 |
-| 9 | bit 0 | 8 of Nx=1 | emitter0 |
+| 3, 4, 8 | Qfixed | 5 of Nx=4 | vss |
+| 10, 14 | Qfixed | 6 of Nx=4 | vss |
+| 15 | Qfixed | 4 of Nx=4 | vss |
+| 5, 7, 11, 13 | bit 2 | 12 of Nx=1 | emitter2 |
+| 6, 12 | bit 1 | 12 of Nx=1 | emitter1 |
+| 9 | bit 0 | 12 of Nx=1 | emitter0 |
 
-The fixed leg has 21 units, an odd number, so its rows cannot pair off evenly. The rows of three and four units are placed so that the sum of units times distance from row 9 is zero (3 × 6 + 4 × 5 + 4 × 1 = 3 × 1 + 3 × 5 + 4 × 6).
+The fixed leg has 31 units, an odd number, over six rows. Every other device has the same number of units in each of its rows, so the distances of its rows from row 9 cancel, and those of the six fixed rows must then cancel too. One row of six units among five rows of five would therefore leave the sixth unit's weight off the middle wherever it sat. The rows hold five units at 6, 5 and 1 rows below row 9, and six, six and four units at 1, 5 and 6 rows above it, so the sum of units times distance is zero (5 × 6 + 5 × 5 + 5 × 1 = 6 × 1 + 6 × 5 + 4 × 6).
 
 Each row has three buses of its own. Because the units abut, the PCells' base and collector pads join into continuous Metal1 lines across the rings between the units, and the emitter straps join into one Metal2 line. No via is placed over a unit.
 
@@ -42,6 +47,8 @@ The three switches stand in a column left of the emitter trunks, fingers vertica
 ## PMOS mirrors
 
 Each mirror is one row: the diode (Mtrim, Msink) on the left and the output device (Mbias, Mvsink) on the right, both the same way up, at the same 0.88 um finger pitch with a gap of 0.14 um more between the two PCells. One poly bar below the fingers joins the gates of both devices, with a contact at the left end. The drains come down across the poly bar to two Metal1 bars. The diode's bar is joined to the gate contact and continues on Metal1 to the trim_sum or sink_ref trunk. The sources rise to a 2.6 um Metal1 vcc bar. That bar covers a row of ntap1 ties (1 um wide, every 8 um) inside an n-well extended above the devices.
+
+The top row holds Mtrim (24 fingers) and Mbias (33 fingers), 51.5 um long. The row below holds Msink (6 fingers) and Mvsink (30 fingers).
 
 ## Right column
 
@@ -64,27 +71,29 @@ Every port is labelled in the top cell, on metal that covers the whole label. Co
 
 | Port | Layer | Place |
 |---|---|---|
-| iref | Metal2 | iref trunk, (36.6, 60.5) |
-| bc2, bc1, bc0 | Metal1 | Gate stubs of the switches, (-51.13, 13.54), (-49.09, 27.76), (-48.07, 41.98) |
-| vbias | Metal2 | vbias line, (84.9, 100.5) |
-| vcasc | Metal1 | Junction of Rtop and Rbottom, (83.75, 40.5) |
-| vsink | Metal2 | vsink line, (71.0, 85.5) |
-| vcc | Metal1 | vcc bar of Mtrim and Mbias, (61.0, 129.75) |
-| vss | Metal2 | vss line between Qb and Qv, (41.4, 84.5) |
+| iref | Metal2 | iref trunk, (39.0, 60.5) |
+| bc2, bc1, bc0 | Metal1 | Gate stubs of the switches, (-55.13, 13.54), (-53.09, 27.76), (-52.07, 41.98) |
+| vbias | Metal2 | vbias line, (87.3, 100.5) |
+| vcasc | Metal1 | Junction of Rtop and Rbottom, (86.15, 40.5) |
+| vsink | Metal2 | vsink line, (73.4, 85.5) |
+| vcc | Metal1 | vcc bar of Mtrim and Mbias, (63.4, 129.75) |
+| vss | Metal2 | vss line between Qb and Qv, (43.8, 84.5) |
 
 You should join vss at its label, between Qb and Qv. The reason is given under Ground resistance below.
 
-## Substrate and well ties
+## Substrate ties and wide metal
 
-The cell has 13 ptap1 ties: two on the vss bar of each switch and seven under the bus below the array. The npn13G2 units carry their own substrate rings. The project's own measure (`layout/rules.py`) gives 11.84 um as the farthest distance from any N+ area outside a well to a tie, with no violation of the 20 um of LU.b. The ten ntap1 ties sit at most about 14 um from any PMOS diffusion.
+The cell has 13 ptap1 ties: two on the vss bar of each switch and seven under the bus below the array. The npn13G2 units carry their own substrate rings. The project's own measure (`python3 layout/rules.py build/layout/lna_bias.gds`) gives 9.32 um as the farthest distance from any N+ area outside a well to a tie, with no violation of the 20 um of LU.b. The eleven ntap1 ties sit at most about 12 um from any PMOS diffusion.
+
+The same measure gives 0.60 um as the least space beside a wide line, with a margin of 0.36 um and no violation. That space is the one between the trunks.
 
 ## Ground resistance
 
-The extraction is capacitance only, so the drops below are hand estimates with the typical sheet resistances (Metal1 0.110 ohm/sq, Metal2 0.088 ohm/sq) and the currents at code 100 at 27 C.
+The extraction is capacitance only, so the drops below are hand estimates with the typical sheet resistances (Metal1 0.110 ohm/sq, Metal2 0.088 ohm/sq) and the currents of the schematic at code 100 at tt. Each drop is taken along the vss line from the edge of a row's emitter strap to the pin, then along the strap to each unit.
 
-Qb and Qv set vbias and vsink from their Vbe, so their emitters must sit close to the ground of the drivers and sinks that copy them. Every 1 mV between them moves the copied current by about 4 %. Their emitter straps therefore join the 2 um vss line directly, and the vss pin is labelled between the two rows. The emitters of Qb (214 uA) sit 0.10 to 0.22 mV above the pin, and those of Qv (about 195 uA) 0.19 to 0.23 mV, because the currents of the array and of Rbottom also come up the vss line below Qv. The drivers and sinks should therefore run about 0.4 to 0.9 % above the schematic's currents.
+Qb and Qv set vbias and vsink from their Vbe, so their emitters must sit close to the ground of the drivers and sinks that copy them. Every 1 mV between them moves the copied current by about 4 %. Their emitter straps therefore join the 2 um vss line directly, and the vss pin is labelled between the two rows. The emitters of Qb (223 uA) sit 0.11 to 0.23 mV above the pin. Those of Qv (194 uA) sit 0.22 to 0.25 mV above it, because the currents of the array (310 uA) and of Rbottom (182 uA) also come up the vss line below Qv. The drivers and sinks should therefore run about 0.4 to 1.0 % above the schematic's currents.
 
-The emitters of the mirror array return through the 2.8 um vss trunk, which is fed from the bus at its lower end. Its top row sits about 0.6 mV above its lower end, but this offset is common to Qref and the legs. Weighted by current, the fixed leg's emitters lie 34 uV above those of Qref (0.13 % less current) and those of Qsink 42 uV below (0.16 % more).
+The emitters of the mirror array return through the 2.8 um vss trunk, which is fed from the bus at its lower end. Its top row sits about 0.75 mV above its lower end, but this offset is common to Qref and the legs. Weighted by current, the fixed leg's emitters lie 49 uV above those of Qref (0.19 % less current) and those of Qsink 53 uV below (0.21 % more).
 
 ## Results
 
@@ -92,22 +101,36 @@ The figures come from `signoff sim` runs of the bias testbench at each corner, o
 
 | Figure | tt sch. | tt ext. | ss_cold sch. | ss_cold ext. | ss_hot sch. | ss_hot ext. | ff_cold sch. | ff_cold ext. |
 |---|---|---|---|---|---|---|---|---|
-| driver_ma | 4.3965 | 4.392 | 4.3142 | 4.3107 | 4.1094 | 4.1081 | 4.4894 | 4.4794 |
-| bias_step_max_pct | 6.9018 | 6.901 | 6.8971 | 6.8974 | 6.8681 | 6.8681 | 6.8917 | 6.8827 |
-| bias_span_low_pct | -27.591 | -27.585 | -27.585 | -27.585 | -27.43 | -27.432 | -27.499 | -27.472 |
-| bias_span_high_pct | 20.705 | 20.702 | 20.679 | 20.684 | 20.481 | 20.485 | 20.666 | 20.64 |
+| driver_ma | 4.6203 | 4.6155 | 4.5306 | 4.5269 | 4.3119 | 4.3105 | 4.7196 | 4.7089 |
+| bias_step_max_pct | 6.9528 | 6.9517 | 6.9408 | 6.9409 | 6.9142 | 6.9144 | 6.9479 | 6.939 |
+| bias_span_low_pct | -27.805 | -27.8 | -27.76 | -27.761 | -27.599 | -27.601 | -27.728 | -27.701 |
+| bias_span_high_pct | 20.853 | 20.851 | 20.796 | 20.802 | 20.581 | 20.586 | 20.835 | 20.809 |
 | bias_monotonic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| bias_block_ma | 0.8069 | 0.8069 | 0.7759 | 0.7759 | 0.77608 | 0.77608 | 0.84181 | 0.84181 |
-| sink_ma | 2.0267 | 2.0267 | 2.0207 | 2.0207 | 2.0426 | 2.0426 | 2.0126 | 2.0126 |
+| bias_block_ma | 0.87319 | 0.87319 | 0.84154 | 0.84154 | 0.84114 | 0.84115 | 0.90865 | 0.90866 |
+| sink_ma | 2.025 | 2.025 | 2.0187 | 2.0187 | 2.0383 | 2.0383 | 2.012 | 2.012 |
 | vcasc_ratio | 0.96756 | 0.96756 | 0.96668 | 0.96668 | 0.96683 | 0.96683 | 0.96812 | 0.96812 |
 
 bias_block_ma stays under the 1.0 mA budget at every corner, and it includes the 48 uA of the cascode stand-ins and the base currents of the loads.
 
-`signoff extract` gives 712.1 fF of wiring capacitance (lna_bias.wiring_fF). Most of it lies between the array buses and vss (iref 155 fF, trim_sum 80 fF, emitter2 52 fF). Every net of the cell carries DC only, so this capacitance does not enter the bias figures.
+`signoff extract` gives 795.7 fF of wiring capacitance (lna_bias.wiring_fF). Most of it lies between the array buses and vss (iref 174 fF, trim_sum 100 fF, emitter2 60 fF). Every net of the cell carries DC only, so this capacitance does not enter the bias figures.
+
+## Mismatch
+
+The row bias_step is judged at the four corners without mismatch. The bias testbench was also run at ss_hot with fixed-seed mismatch samples (`signoff sim signoff/lna_bias.toml bias --corner ss_hot --samples N`, with and without `--schematic`). The greatest bias_step_max_pct over the samples was as follows.
+
+| Samples | Schematic (%) | Extracted (%) |
+|---|---|---|
+| 10 | 7.4555 | 7.9954 |
+| 30 | 7.8235 | 7.9954 |
+| 100 | 8.0622 | 8.1732 |
+
+Ten samples keep the step under 8 % on both netlists, the extracted one by only 0.005 %. Over 100 samples the greatest step exceeds 8 % on both, so 12 units per LSB does not hold the row with margin under mismatch. The trim figures also spread wider on the extracted netlist than on the schematic (over 100 samples, a sigma of 0.283 against 0.252 for bias_step_max_pct and 0.659 against 0.525 for bias_span_low_pct). The cause of that difference was not found. Both netlists hold the same 84 single-emitter bit units and 31 fixed units.
 
 ## Problems met
 
-**Bias diode rebuilt as one device.** driver_ma reads 0.1 % (tt) to 0.22 % (ff_cold) lower on the extracted netlist than on the schematic. The cause is that signoff rebuilds Qb's four Nx=1 units as one npn13G2 with Nx=4 in the netlist it simulates, since Magic reports emitters rather than devices and 4 is also an Nx that the schematic uses. The schematic with Qb drawn as one Nx=4 device gives exactly the extracted figures at tt and ff_cold. The layout has four units, as the schematic has, and LVS matches them. Under mismatch, however, the rebuilt netlist would draw one area sample for Qb instead of four.
+**Fixed leg of odd count.** The fixed leg cannot be drawn as one row of six units and five rows of five with its centroid on row 9, for the reason given under Mirror array. Its rows hold 5, 5, 5 units below the middle and 6, 6, 4 above it instead.
+
+**Bias diode rebuilt as one device.** driver_ma reads 0.10 % (tt) to 0.23 % (ff_cold) lower on the extracted netlist than on the schematic. The cause is that signoff rebuilds Qb's four Nx=1 units as one npn13G2 with Nx=4 in the netlist it simulates, since Magic reports emitters rather than devices and 4 is also an Nx that the schematic uses. The schematic with Qb drawn as one Nx=4 device gives the extracted driver_ma at tt exactly (4.6155 mA). The layout has four units, as the schematic has, and LVS matches them. Under mismatch, however, the rebuilt netlist draws one area sample for Qb instead of four.
 
 **pSD spacing between the two PMOS of a mirror.** With both PCells at the common finger pitch, their pSD regions lay 0.22 um apart and DRC reported pSD.b (0.31 um). The output device now sits 0.14 um further out, which leaves 0.36 um.
 
@@ -117,8 +140,8 @@ bias_block_ma stays under the 1.0 mA budget at every corner, and it includes the
 
 **Metal1 notch and enclosure.** DRC reported M1.b where the vcasc link met the corner of the via tower pad, and V1.c and V1.c1 where the Rv contact link stopped short of its via. Both links now cover their pads.
 
-**Least space beside a wide line.** `layout/rules.py` reports 2.04 um as the least space beside a wide line, although the Metal1 trunks of the array, all of them wider than 0.3 um, run 0.6 um apart over about 70 um. It appears to miss pairs in which both lines are wide. The kit's rule M1.e is written in the same form. By the script's coordinates, every space beside a wide line that it draws is 0.4 um or more, above the 0.22 um and 0.24 um of the rules.
+**Least space beside a wide line.** An earlier version of the project's measure missed pairs in which both lines are wide and reported 2.04 um, although the Metal1 trunks of the array run 0.6 um apart over about 70 um. The present measure counts those pairs and reports the 0.60 um between the trunks.
 
 ## Not checked
 
-Mismatch was not simulated, antenna and density rules were not run, and wire resistance was not extracted, so the ground drops above are hand estimates. The amplifier benches of `signoff/lna.toml` were not run with this layout, because that configuration does not point at it yet.
+Antenna and density rules were not run, and wire resistance was not extracted, so the ground drops above are hand estimates. Mismatch was simulated at ss_hot only. The amplifier benches of `signoff/lna.toml`, which uses this layout, were not run with this revision.
