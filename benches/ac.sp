@@ -4,7 +4,6 @@ ferro-tune ac bench: gain, peak, S11 and imbalance after trim
 .include $ROOT/design/lna_core.spice
 .include $ROOT/design/lna.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/solver.spice
 
 * supply
 vsupply supply 0 {supply_v}

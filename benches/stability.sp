@@ -4,7 +4,11 @@ ferro-tune stability bench: Rollett K and delta after trim, both modes
 .include $ROOT/design/lna_core.spice
 .include $ROOT/design/lna.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/solver.spice
+
+* Shunt every node to ground by 1 Gohm, at most 1.6 nA a node. With the
+* fixture's 1 Tohm the operating point after the trim failed at ss_hot on
+* the drawn cells (design note "Operating point on the drawn cells").
+.option rshunt=1e9
 
 * supply
 vsupply supply 0 {supply_v}

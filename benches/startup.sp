@@ -4,7 +4,6 @@ ferro-tune startup bench: supply ramp at the reset codes
 .include $ROOT/design/lna_core.spice
 .include $ROOT/design/lna.spice
 .include $ROOT/benches/fixture.spice
-.include $ROOT/benches/solver.spice
 
 * supply ramps from 0 to vdd in 10 us
 vsupply supply 0 dc 0 pwl(0 0 10u {supply_v})

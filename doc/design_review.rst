@@ -170,3 +170,96 @@ changes, and who worked by hand calculation from the model cards.
      - The drift is measured, not budgeted: every corner's ``peak`` row is
        taken at its own temperature with the codes kept at 27 C.
      - Locked row ``peak`` at every corner (worst 45 MHz at ss_cold).
+
+Review of the first circuit and of the changed plan
+---------------------------------------------------
+
+The landed first circuit was read as netlists and bench output, and the
+plan changed with it was reviewed once more by hand. The covering runs are
+the ``signoff run`` of each configuration in ``signoff/`` unless named
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The search kept bias code 000 at every corner, because code 000
+       already gave 15 dB at 27 C, so the trim never acted or saved current.
+     - Serious
+     - The bias range is placed from its top for the slowest part to be
+       rescued (ss at 27 C, iref 10 % low, the mirror three sigma low), and
+       the typical and fast parts then keep lower codes where the step
+       allows. Design note "Bias range and mirror mismatch".
+     - Rows ``gain_iref`` (iref at 90 and 110 uA at ss_hot),
+       ``gain_mismatch_hot`` and ``supply_after_trim`` at every corner, and
+       the kept codes that every bench prints.
+   * - D2
+     - The bank passed 5.2 GHz by 50 MHz at ss_cold and 32.5 MHz at
+       ff_cold, so it had no reach to spare at either end.
+     - Serious
+     - The bank is centred with the tank coil (236 pH) on the drawn,
+       extracted tank, so that its reach past 5.2 GHz is equal at ss_cold
+       and ff_cold. Its largest step is 92.5 MHz, under the 95 MHz of the
+       first circuit.
+     - Row ``tank_reach`` (at least 25 MHz at tt, ss_cold and ff_cold; the
+       centred bank holds 27.5 MHz at both ends) and ``tank_steps``.
+   * - D3
+     - The schematics are symbols with net labels and no wires.
+     - Minor
+     - Not done yet. Wired sheets and their datasheet figures are open
+       with the datasheet.
+     - Open item ``datasheet`` in ``signoff/pending``.
+   * - D4
+     - No bench zaps an RF pad, so the drivers' reverse base-emitter voltage
+       in a zap is unknown.
+     - Serious
+     - Not done yet.
+     - Open item ``esd_whole_amplifier`` in ``signoff/pending``.
+   * - E1
+     - Extraction sees no inductance, and each pH of tank loop lowers the
+       peak by 9.3 MHz.
+     - Serious
+     - The tank is drawn with the coil's landing at the centre of each
+       half's capacitors and the return planes under the strap. The drawn
+       loop is estimated at 7.5 pH per side and carried in the ``lna``
+       level, and the bank is centred after that. Design note "lna_tank
+       layout".
+     - Rows ``tank_reach``, ``tank_steps`` and ``peak``.
+   * - E2
+     - Single mirror instances give the driver current about 18 % sigma,
+       more than a range set for the typical part can cover, and the 8 %
+       step fails in many samples.
+     - Serious
+     - Every device of the mirror is built from repeated unit instances,
+       with 12 single-emitter units per LSB, and the range is placed from
+       its top.
+     - Rows ``gain_mismatch_hot``, ``bias_step_mismatch`` (ten samples at
+       ss_hot) and ``gain_iref``.
+   * - E3
+     - 0.1 ohm in series with the tank capacitors costs about 0.4 dB, and an
+       emitter bus fed from one end adds about 27 pH to the emitter coil.
+     - Serious
+     - The tank returns on Metal5 and Metal4 planes (0.03 ohm per side), and
+       the emitter bus is fed from its centre (1.2 pH and 0.067 ohm per
+       side). Both estimates are series elements in the ``lna`` level.
+     - Every amplifier row at every corner.
+   * - E4
+     - Centring between codes 011 and 100 and equal reach at both ends
+       disagreed.
+     - Minor
+     - Only equal reach is kept, set after drawing.
+     - Row ``tank_reach``.
+   * - E5
+     - diodevss_2kv has its VSS pin on the substrate, so the ground diodes
+       with VSS on vss_rf cannot be built.
+     - Serious
+     - The diodes that conduct with vss_rf high are diodevdd_2kv with PAD on
+       vss_rf and VDD and VSS on vss.
+     - Rows ``clamp_ground_hbm`` and the stability rows. The zap of the whole
+       amplifier between the grounds is open with D4.

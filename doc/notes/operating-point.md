@@ -1,0 +1,17 @@
+# Operating point on the drawn cells
+
+## Case
+
+With the four drawn cells simulated from their extracted netlists, the operating point that follows the trim failed in some runs at ss_hot: in the stability bench at the nominal sample, and in one of the ten mismatch samples of the ac bench. ngspice's direct iteration, dynamic and true gmin stepping and source stepping all failed, and its transient operating point ended in "timestep too small" after about five minutes. The same decks converged at every other corner.
+
+## Attempts
+
+The failure moved from run to run with any small change of the circuit or the options. Each of these made the failing run converge and another run fail: gmin raised to 100 pS, a shunt of 1 Gohm from every node to ground, stronger pivoting (pivrel 1e-2, pivtol 1e-15), and the KLU solver in every amplifier bench. Tying off the floating metal pieces that signoff leaves on 1e15 ohm did not help. Replacing any one drawn cell by its schematic made the failing run converge, so no single block is at fault.
+
+ngspice's transient operating point can also ramp the supplies (`optran 1 1 1 50n 20u 10u`). It converged everywhere, but a one-resistor deck showed that the ramp leaves current sources at zero, and after a ramped operating point the ac bench printed -56.9 dB of gain at ss_hot with a correct operating point. The ramp is therefore not used.
+
+## Fix
+
+The stability bench shunts every node to ground by 1 Gohm (at most 1.6 nA a node) in place of the fixture's 1 Tohm, and every other bench keeps the fixture's settings. Four variants were run on the failing stability run at ss_hot: KLU with 100 pS of gmin, 1 Gohm of shunt, KLU with 1 Gohm of shunt and 100 pS of gmin alone all converged and gave K between 4.193 and 4.195, while stronger pivoting and KLU with stronger pivoting failed. The 1 Gohm shunt was kept, and the stability bench then converged at all four corners (`signoff sim` of 2026-12-24).
+
+This is a fix of the simulation, not of the circuit, and it holds for the netlists as drawn now. A later change of a drawn cell can move the failure to another run, and the same options are then the first to try.
