@@ -12,7 +12,7 @@ load lna_tank
 # every cell flipped, so the halves are exact mirror images. The bank switches
 # straddle the axis and are drawn once.
 
-# paint helpers
+# paint procedures
 # A via box gives its metals only 0.005 um of enclosure, so every via box below
 # lies inside metal painted at least 0.05 um wider, or inside a plane.
 proc rect {x1 y1 x2 y2 args} {

@@ -16,27 +16,45 @@ rfin_n ─[pad]─┴─ Lb_n ─┤  │        │
               vss_rf (pad)   [lna_bias] ◄── iref, bc2 bc1 bc0
 ```
 
-The coils (Lb, Le, Lt) and the RF pads are lumped models with a Q of 15 at 5.2 GHz, outside the drawn core. Everything in `lna_core` is transistors and the PDK's resistors and capacitors.
+The coils (Lb, Le, Lt) and the RF pads are lumped models with a Q of 15 at 5.2 GHz, outside the drawn core. Everything in `lna_core` is transistors and the PDK's resistors and capacitors. The cascode, bias, tank and buffer cells are drawn in Magic and simulated from their extracted netlists. The ESD cell and the supply decoupling (`lna_decap`) stay schematics.
 
 ## Results
 
-All figures are from `signoff run signoff/lna.toml` of 2026-12-23 on the schematic netlists with estimated wire loads, after the production trim at 27 C and 1.5 V. No layout is drawn yet.
+All figures are from `make test` of 2026-12-24 (`signoff run signoff/lna.toml`), after the production trim at 27 C and 1.5 V. The cascode, bias, tank and buffer cells are simulated from their extracted netlists (capacitance only, with the drawn emitter bus and tank loop carried as estimated series elements), and the ESD and decoupling cells from their schematics. signoff labels such a mixed netlist "schematic" in its table. Its verdict line was `SIGNOFF OPEN lna (not signed off): 2 passed; open: spec`, with only the model's row open.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 5.2 GHz (dB) | at least 13 | 15.70 | 16.28 | 14.04 | 16.73 |
-| Peak error after trim (MHz) | at most 60 | 10 | 45 | 35 | 35 |
-| Peak error at reset codes (MHz) | printed | 75 | 295 | 310 | 195 |
-| Noise figure (dB) | at most 4 | 1.77 | 1.61 | 2.68 | 1.25 |
-| Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -15.0 | -12.8 | -9.86 | -20.0 |
-| Gain change at -24 dBm (dB) | at most 1 | 0.19 | 0.21 | 0.17 | 0.19 |
-| Least Rollett K, worse mode | above 1 | 3.87 | 3.86 | 4.84 | 2.79 |
-| Greatest delta, worse mode | below 1 | 0.48 | 0.48 | 0.45 | 0.52 |
-| Transient gain at -40 dBm (dB) | at least 13 | 15.69 | 16.28 | 14.04 | 16.73 |
-| Supply current, reset codes (mA) | at most 19 at tt | 15.86 | 15.64 | 15.45 | 15.48 |
-| Kept tank code, bias code | | 011, 000 | 000, 000 | 000, 000 | 110, 000 |
+| Gain at 5.2 GHz (dB) | at least 13 | 15.28 | 16.07 | 13.96 | 16.06 |
+| Peak error after trim (MHz) | at most 60 | 0 | 30 | 20 | 35 |
+| Peak error at reset codes (MHz) | printed | 80 | 300 | 305 | 180 |
+| Noise figure (dB) | at most 4 | 1.75 | 1.55 | 2.60 | 1.24 |
+| Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -12.6 | -13.6 | -10.7 | -11.8 |
+| Gain change at -24 dBm (dB) | at most 1 | 0.16 | 0.18 | 0.15 | 0.16 |
+| Least Rollett K, worse mode | above 1 | 2.92 | 2.98 | 4.20 | 1.75 |
+| Greatest delta, worse mode | below 1 | 0.48 | 0.49 | 0.45 | 0.53 |
+| Transient gain at -40 dBm (dB) | at least 13 | 15.27 | 16.07 | 13.95 | 16.06 |
+| Supply current after trim (mA) | at most 19 at tt, reset codes | 13.51 | 13.31 | 13.22 | 13.31 |
+| Kept tank code, bias code | | 011, 100 | 000, 100 | 000, 100 | 110, 100 |
 
-Ten fixed-seed mismatch samples at tt gave 15.07 to 17.03 dB of gain and at most 0.11 dB of imbalance between the halves. The supply current settled within 2 % before the end of the 10 us ramp at every corner. The model rows (agreement with the transistors, IIP3 and the trim residual) are not measured, because the Python model is not built yet.
+The supply current at tt is also the specification's row at the reset codes, because the typical part keeps bias code 100. Ten fixed-seed mismatch samples at tt gave 15.01 to 15.26 dB of gain and at most 0.12 dB of imbalance between the halves. Ten samples at ss_hot kept bias codes 011 to 110 and gave 13.79 to 14.09 dB, and the greatest bias step among them was 7.995 %, against the row's 8 %. With iref at 90 and 110 uA at ss_hot the search kept codes 110 and 011 and the gain was 14.01 and 14.15 dB. The supply current settled within 2 % before the end of the 10 us ramp at every corner. The model rows (agreement with the transistors, IIP3 and the trim residual) are not measured, because the Python model is not built yet.
+
+At the nominal corners every part keeps bias code 100, because at the tester's 27 C the process corners differ little in gain for a given current. The trim acts on the reference current, on mismatch and on the passives' spread: at the crossing of fast HBTs and slow passives it keeps code 000 and draws 11.20 mA (design note "Crossings").
+
+| Drawn cell | Area (um2) | Extracted wiring (fF) | Verdict of its own configuration |
+|---|---|---|---|
+| `lna_cascode` | 8923 | 543.5 | SIGNOFF PASS |
+| `lna_bias` | 21152 | 795.7 | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| `lna_tank` | 7650 | 339.5 | SIGNOFF PASS |
+| `lna_buffer` | 1791 | 56.1 | SIGNOFF PASS |
+
+The project's own measures of two of the kit's rules on the four GDS files gave a farthest N+ area 11.66 um from a substrate tie (LU.b, at most 20 um) and a least space beside a wide line 0.09 um above its rule, with no violation of either.
+
+![lna_cascode layout](doc/plots/layout_lna_cascode.png)
+![lna_bias layout](doc/plots/layout_lna_bias.png)
+![lna_tank layout](doc/plots/layout_lna_tank.png)
+![lna_buffer layout](doc/plots/layout_lna_buffer.png)
+
+The layout pictures are rendered from the built GDS by `make layout-plots` (`layout/render.py`).
 
 ## Ports of `lna`
 
@@ -55,27 +73,30 @@ The ground port is called `vss` because ngspice turns every node named gnd into 
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, GNU make, patch, Python 3.11 with NumPy and pytest (and matplotlib for `make sizing`), and `signoff`, the project's sign-off command. `.ci/run` installs the packages on a fresh machine.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module, GNU make, patch, Python 3.11 with NumPy and pytest (and matplotlib for `make sizing`), and `signoff`, the project's sign-off command. `.ci/run` installs the packages on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the five leaf schematics into `build/` and runs the amplifier benches (`ac`, `noise`, `tran`, `stability`, `startup`) at typical, printing their figures |
-| `make test` | What CI runs: `signoff run signoff/lna.toml` over every corner, mismatch sample and planted fault, the list of open items, then the project's tests with pytest |
+| `make` | Netlists the six leaf schematics, draws the four cells from `layout/` into `build/layout/` (Magic database and GDS) and runs the amplifier benches (`ac`, `noise`, `tran`, `stability`, `startup`) at typical, printing their figures |
+| `make layouts` | Draws the four cells only |
+| `make test` | What CI runs: `signoff run` on every configuration in `signoff/` (the amplifier over every corner, mismatch sample and planted fault, and each drawn cell with DRC, LVS and its block row), the list of open items, then the project's tests with pytest |
+| `make layout-plots` | Renders each drawn cell from its GDS into `doc/plots/layout_*.png` with `layout/render.py` |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make sizing` | The four steps of the noise and power match at typical, with their plots in `doc/plots/` |
-| `make schematics` | Rewrites the cascode and tank schematics from `design/draw_cells.py` |
+| `make schematics` | Rewrites the cascode, bias, tank and decoupling schematics from `design/draw_cells.py` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Design
 
-The match follows four steps, run by `make sizing` at typical, and the figures here are from its run of 2026-12-23. Step 1 finds the NFmin floor of npn13G2 at about 75 uA per emitter. Step 2 sweeps the number of emitters at the 6 mA driver budget, and Re(Zopt) reaches 50 ohm per side at 76 emitters, built as eight Nx=10 instances. Steps 3 and 4 solve the emitter coil (139 pH plus 30 pH of wiring) and the base coil (2.67 nH) together for Zin = 50 ohm with the pad, the ESD diodes and the DC-block capacitor in place.
+The match follows four steps, run by `make sizing` at typical, and the figures here are from its run of 2026-12-23. Step 1 finds the NFmin floor of npn13G2 at about 75 uA per emitter. Step 2 sweeps the number of emitters at the 6 mA driver budget, and Re(Zopt) reaches 50 ohm per side at 76 emitters, built as eight Nx=10 instances. Steps 3 and 4 solve the emitter coil (139 pH plus 30 pH of wiring) and the base coil (2.67 nH) together for Zin = 50 ohm with the pad, the ESD diodes and the DC-block capacitor in place. The drawn cascode cell then added about 90 fF of input capacitance per side, and a sweep on the whole amplifier set the coils to Le 150 pH and Lb 2.1 nH (design note "Match after layout").
 
 ![NFmin against current density](doc/plots/snpm_nfmin_density.png)
 ![Re(Zopt) against emitters](doc/plots/snpm_zopt_emitters.png)
 ![Re(Zin) against Le](doc/plots/snpm_rezin_le.png)
 ![Im(Zin) against Lb](doc/plots/snpm_imzin_lb.png)
 
-The tank is a 0.25 nH coil with about 3.4 pF per side, loaded to about 40 ohm per side, so its loaded Q is about 4.4 and the tank, not the input network, places the gain peak. The bank's LSB moves the peak by 70 to 95 MHz. The production trim runs at 27 C and 1.5 V. It keeps the tank code whose peak lies nearest 5.2 GHz, then the least bias code with 15 dB at 5.2 GHz (13 dB, 0.5 dB for the tester and 1.5 dB for temperature). Every bench runs that search from `benches/trim.ctl` and then measures at its corner.
+The tank is a 236 pH coil with about 3.4 pF per side, loaded to about 40 ohm per side, so its loaded Q is about 4.4 and the tank, not the input network, places the gain peak. The coil was chosen on the drawn tank, with 30 pH of coil wiring and 7.5 pH of drawn loop in series, so that the bank passes 5.2 GHz by the same 27.5 MHz at ss_cold and at ff_cold. The bank's LSB moves the peak by 62.5 to 92.5 MHz. The bias trim adds 7.0 % of the code 100 current per step, from 72 % at code 000 to 121 % at code 111, and its top code is placed for a slow part with iref 10 % low and its mirror three sigma low. The production trim runs at 27 C and 1.5 V. It keeps the tank code whose peak lies nearest 5.2 GHz, then the least bias code with 15 dB at 5.2 GHz (13 dB, 0.5 dB for the tester and 1.5 dB for temperature). Every bench runs that search from `benches/trim.ctl` and then measures at its corner.
 
 The design review table is in `doc/design_review.rst` and the design notes, with each failure met, are in `doc/notes/`.
 
@@ -83,8 +104,9 @@ The design review table is in `doc/design_review.rst` and the design notes, with
 
 | Folder | Holds |
 |---|---|
-| `design/` | Leaf schematics, the SPICE levels `lna_core` and `lna`, coil and pad models, the sizing script |
+| `design/` | Leaf schematics, the script that writes the regular ones, the SPICE levels `lna_core` and `lna`, coil and pad models, the sizing script |
+| `layout/` | One Magic Tcl script for each drawn cell with its table of kit device cells, the device-cell and GDS scripts, the rule measures and the renderer |
 | `benches/` | ngspice decks, the shared trim search and the measurement control files |
-| `signoff/` | The configuration, the copy of the locked limits and the open items |
+| `signoff/` | The amplifier configuration, one configuration of kind analog for each drawn cell, the copy of the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` written here, `faults/` planted bugs |
 | `doc/` | Design review, design notes and plots |

@@ -1,5 +1,7 @@
 # Crossings
 
+## Schematic, first circuit
+
 Each block's shortest bench was run once outside CI with `make crossings` on 2026-12-23, on the schematic: `ac` for the cascode and the whole amplifier, `tank_sweep` for the tank, and the leaf benches `bias`, `buffer` and `esd_clamp`. The corners are ss_cold (slow and cold), ff_hot_low (ff, 1.425 V, 85 C), ff_passives_slow (ff and fast HBTs with slow resistors and capacitors, 1.5 V, 27 C) and ss_passives_fast (the opposite, 1.5 V, 27 C).
 
 A first pass stopped at ss_passives_fast, after the ground diodes of `lna_esd` were added: the operating point of one trim step failed in the `ac` and `tank_sweep` benches, with ngspice's gmin and source stepping stalled. The bench fixture now adds 1 Tohm from every node to ground (`.option rshunt=1e12`), which draws at most 1.6 pA and let every run converge. In the second pass no block stopped working and no row was missed. The table gives that pass.
@@ -19,3 +21,27 @@ A first pass stopped at ss_passives_fast, after the ground diodes of `lna_esd` w
 | Peak vcc on the HBM pulse (V) | 2.95 | 3.01 | 2.69 | 3.08 |
 | Peak across vss_rf and vss on the HBM pulse (V) | 2.96 | 2.91 | 2.94 | 2.94 |
 | Bank switch node DC (mV) | 2.4 | 2.5 | 2.6 | 2.4 |
+
+## Drawn cells
+
+`make crossings` was run again on 2026-12-24 with the four drawn cells simulated from their extracted netlists, the re-placed bias range and the centred bank. No block stopped working and no row of the specification or of the project was missed at any crossing. The table gives that run.
+
+| Figure | ss_cold | ff_hot_low | ff_passives_slow | ss_passives_fast |
+|---|---|---|---|---|
+| Gain after trim (dB) | 16.07 | 14.14 | 15.18 | 14.53 |
+| Peak error after trim (MHz) | 30 | 25 | 35 | 0 |
+| Worst S11 (dB) | -13.6 | -10.9 | -10.8 | -13.5 |
+| Kept tank and bias codes | 000, 100 | 110, 100 | 001, 000 | 110, 111 |
+| Supply current after trim (mA) | 13.31 | 13.57 | 11.20 | 15.05 |
+| Bank margin past 5.2 GHz (MHz) | 27.5 | 37.5 | 57.5 | 65 |
+| Largest bank step (MHz) | 87.5 | 90 | 90 | 87.5 |
+| Driver current at code 100 (mA) | 4.53 | 4.67 | 4.72 | 4.43 |
+| Greatest bias step (%) | 6.94 | 6.92 | 6.96 | 6.94 |
+| Buffer loss (dB) | -0.33 | -0.38 | -0.30 | -0.39 |
+| Least sink Vce, buffer bench (V) | 0.54 | 0.65 | 0.67 | 0.65 |
+| Clamp leakage (uA) | 0.00001 | 0.025 | 0.0007 | 0.00003 |
+| Peak vcc on the HBM pulse (V) | 2.95 | 2.99 | 2.68 | 3.07 |
+| Peak across vss_rf and vss on the HBM pulse (V) | 3.74 | 3.68 | 3.71 | 3.71 |
+| Bank switch node DC (mV) | 2.5 | 2.6 | 2.6 | 2.5 |
+
+The trim acts at the passives' crossings. With fast HBTs and slow passives the search keeps bias code 000 and saves 2.3 mA. With slow HBTs and fast passives the rppd loads are low, no code reaches the search's 15 dB at 27 C, and the search keeps code 111 at 14.53 dB. That part still meets the 13 dB of the specification at this crossing, which runs at 27 C, but it has 1.5 dB less guard than the search asks for, and the same part at 85 C is not covered by any corner. The case stays open in `signoff/pending`.

@@ -60,7 +60,7 @@ Inductance. The tank current enters the strap at the landing, passes through the
 1. Between the two landings, the strap and the plane together carry the whole current across the cell. As a flat conductor of length l = 49.6 um (landing to landing) and width w = 68.1 um (the cell's height), its partial self-inductance is L = (μ0 / 2π) l [ln(2l / w) + 1/2 + 0.2235 w / l] = 11.7 pH, or 5.9 pH per side.
 2. At the landing the current spreads out from the coil's lead over the plane. For a strap a height h above its return, L = (μ0 h / 2π) ln(R / r0), with h = 2.59 um (TopMetal1 to Metal5 centres), r0 = 2 um (a 4 um lead) and R = 10.7 um (landing to the fixed rows), which gives 0.9 pH per side.
 
-The hand sum is 6.8 pH per side. A partial-element model of the same sheets was also solved at 5.2 GHz, with the strap, the Metal5 and Metal4 return (taken as one sheet of 0.044 ohm/sq midway between them) and each fixed capacitor's current spread over its plate, on cells of 2 to 3 um. It gave 14.3 to 14.9 pH for the whole loop, 7.1 to 7.5 pH per side, so 7.5 pH is carried. An 8 um lead lowers it by about 0.25 pH per side. The model was a numeric aid run by hand and is not part of the project. The bank units lie under the strap around the landing, so their share of the current sees less of the loop than the fixed units do.
+The sum of the two terms is 6.8 pH per side. A partial-element model of the same sheets was also solved at 5.2 GHz, with the strap, the Metal5 and Metal4 return (taken as one sheet of 0.044 ohm/sq midway between them) and each fixed capacitor's current spread over its plate, on cells of 2 to 3 um. It gave 14.3 to 14.9 pH for the whole loop, 7.1 to 7.5 pH per side, so 7.5 pH is carried. An 8 um lead lowers it by about 0.25 pH per side. The model was run once outside the project and is not part of it. The bank units lie under the strap around the landing, so their share of the current sees less of the loop than the fixed units do.
 
 Term 1 dominates, and it grows with the distance between the landings. The first floor plan had halves 57.4 um wide (three 17.25 um fixed units in each fixed row, and a full dummy column), with landings 61.4 um apart. By the same formula that gives 8.8 pH per side.
 
