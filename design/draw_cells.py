@@ -149,6 +149,16 @@ def bias():
                         f"name={name}{index} model=npn13G2 spiceprefix=X Nx={nx}", pins,
                         note if index == 0 else None)
 
+    # diode of single emitters behind a base resistor, with its decoupling
+    def diode(name, count, node, base, x, y, note, resistor, size, resistor_note, capacitor):
+        units(name, count, 1, {"c": node, "b": base, "e": "vss", "s": "vss"}, x, y, note)
+        sheet.place("rppd", x + 300, y,
+                    f"name={resistor} model=rppd spiceprefix=X w=0.5e-6 {size} body=vss",
+                    {"p": node, "m": base}, resistor_note)
+        sheet.place("cap_cmim", x + 500, y,
+                    f"name={capacitor} model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1",
+                    {"c0": node, "c1": "vss"})
+
     units("Qref", REFERENCE_UNITS, 5, {"c": "iref", "b": "iref", "e": "vss", "s": "vss"}, 0, 0,
           "100 uA over 100 emitters sets 1 uA a trim emitter")
     units("Qfixed", FIXED_LEG_UNITS, 4, {"c": "trim_sum", "b": "iref", "e": "vss", "s": "vss"}, 0, 200,
@@ -174,15 +184,8 @@ def bias():
                 f"ng={BIAS_FINGERS} m=1",
                 {"d": "vbias", "g": "trim_sum", "s": "vcc", "b": "vcc"},
                 "finger count sets the driver current scale")
-    units("Qb", BIAS_DIODE_UNITS, 1, {"c": "vbias", "b": "base_qb", "e": "vss", "s": "vss"}, 400, 1600,
-          "four single emitters, 1:20 to one driver")
-    sheet.place("rppd", 700, 1600,
-                "name=Rb model=rppd spiceprefix=X w=0.5e-6 l=20.6e-6 m=1 b=9 body=vss",
-                {"p": "vbias", "m": "base_qb"},
-                "20 x 5 kohm plus 8 kohm of base-current compensation")
-    sheet.place("cap_cmim", 900, 1600,
-                "name=Cbias model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1",
-                {"c0": "vbias", "c1": "vss"})
+    diode("Qb", BIAS_DIODE_UNITS, "vbias", "base_qb", 400, 1600, "four single emitters, 1:20 to one driver",
+          "Rb", "l=20.6e-6 m=1 b=9", "20 x 5 kohm plus 8 kohm of base-current compensation", "Cbias")
 
     # sink reference
     units("Qsink", SINK_REFERENCE_UNITS, 5, {"c": "sink_ref", "b": "iref", "e": "vss", "s": "vss"},
@@ -194,15 +197,8 @@ def bias():
                 "name=Mvsink model=sg13_hv_pmos spiceprefix=X w=300e-6 l=0.5e-6 ng=30 m=1",
                 {"d": "vsink", "g": "sink_ref", "s": "vcc", "b": "vcc"},
                 "1:5, 200 uA into the sink diode")
-    units("Qv", SINK_DIODE_UNITS, 1, {"c": "vsink", "b": "base_qv", "e": "vss", "s": "vss"}, 1000, 1900,
-          "two single emitters, 1:10 to each buffer sink pair")
-    sheet.place("rppd", 1200, 1900,
-                f"name=Rv model=rppd spiceprefix=X w=0.5e-6 l={SINK_COMPENSATION_L}e-6 m=1 b=0 body=vss",
-                {"p": "vsink", "m": "base_qv"},
-                "offsets the sink base currents")
-    sheet.place("cap_cmim", 1400, 1900,
-                "name=Csink model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1",
-                {"c0": "vsink", "c1": "vss"})
+    diode("Qv", SINK_DIODE_UNITS, "vsink", "base_qv", 1000, 1900, "two single emitters, 1:10 to each buffer sink pair",
+          "Rv", f"l={SINK_COMPENSATION_L}e-6 m=1 b=0", "offsets the sink base currents", "Csink")
 
     # cascode divider
     sheet.place("rppd", 0, 2200,

@@ -813,13 +813,13 @@ C {lab_pin.sym} 1080 1870 0 0 {name=l625 lab=vsink}
 C {lab_pin.sym} 1040 1900 0 0 {name=l626 lab=base_qv}
 C {lab_pin.sym} 1080 1930 0 0 {name=l627 lab=vss}
 C {lab_pin.sym} 1080 1900 0 0 {name=l628 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 1900 0 0 {name=Rv model=rppd spiceprefix=X w=0.5e-6 l=11e-6 m=1 b=0 body=vss}
-C {lab_pin.sym} 1200 1870 0 0 {name=l629 lab=vsink}
-C {lab_pin.sym} 1200 1930 0 0 {name=l630 lab=base_qv}
-T {offsets the sink base currents} 1240 1855 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1900 0 0 {name=Csink model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1}
-C {lab_pin.sym} 1400 1870 0 0 {name=l631 lab=vsink}
-C {lab_pin.sym} 1400 1930 0 0 {name=l632 lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 1900 0 0 {name=Rv model=rppd spiceprefix=X w=0.5e-6 l=11e-6 m=1 b=0 body=vss}
+C {lab_pin.sym} 1300 1870 0 0 {name=l629 lab=vsink}
+C {lab_pin.sym} 1300 1930 0 0 {name=l630 lab=base_qv}
+T {offsets the sink base currents} 1340 1855 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1900 0 0 {name=Csink model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1}
+C {lab_pin.sym} 1500 1870 0 0 {name=l631 lab=vsink}
+C {lab_pin.sym} 1500 1930 0 0 {name=l632 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=Rtop model=rppd spiceprefix=X w=4e-6 l=3e-6 m=1 b=0 body=vss}
 C {lab_pin.sym} 0 2170 0 0 {name=l633 lab=vcc}
 C {lab_pin.sym} 0 2230 0 0 {name=l634 lab=vcasc}

@@ -25,7 +25,7 @@ The range is then placed from its top. The slowest part that the trim must rescu
 
 1. Eight units per LSB (8, 16, 32 x Nx=1, fixed leg 21 x Nx=4) and 31 Mbias fingers, on the schematic. Typical kept code 010, ss code 011 and ff code 010, so the trim acted, and the greatest step in ten samples at ss_hot was 7.50 %.
 2. The same with the cascode, tank and buffer drawn and extracted. The added capacitance cost gain, every corner kept code 100, and the slow part above reached 14.81 dB at code 111 against 15 dB. Mbias went to 33 fingers. The greatest step in ten samples at ss_hot on the drawn bias cell then read 8.21 % (sample 7) against the 8 % row, because one unit of 10 % sigma in the 011 to 100 step is too coarse.
-3. Twelve units per LSB and a fixed leg of 31 x Nx=4, with Mtrim at 24 fingers to keep the mirror ratio. On the schematic the greatest step in ten samples at ss_hot is 7.46 % and at tt 7.61 %, and the span above code 100 is 20.58 % at ss_hot.
+3. Twelve units per LSB and a fixed leg of 31 x Nx=4, with Mtrim at 24 fingers to keep the mirror ratio. On the schematic the greatest step in ten samples at ss_hot is 7.46 % and at tt 7.61 %, and the span above code 100 is 20.58 % at ss_hot. On the drawn cell the ten samples at ss_hot reach 7.995 % (`make test` of 2026-12-24), which meets the row with almost no margin, and 100 samples run outside CI reach 8.17 % (8.06 % on the schematic). Twelve units per LSB is therefore the least that holds the row in the fixed samples, not a margin.
 
 ## Tool note
 

@@ -12,6 +12,6 @@ ngspice's transient operating point can also ramp the supplies (`optran 1 1 1 50
 
 ## Fix
 
-The stability bench shunts every node to ground by 1 Gohm (at most 1.6 nA a node) in place of the fixture's 1 Tohm, and every other bench keeps the fixture's settings. Four variants were run on the failing stability run at ss_hot: KLU with 100 pS of gmin, 1 Gohm of shunt, KLU with 1 Gohm of shunt and 100 pS of gmin alone all converged and gave K between 4.193 and 4.195, while stronger pivoting and KLU with stronger pivoting failed. The 1 Gohm shunt was kept, and the stability bench then converged at all four corners (`signoff sim` of 2026-12-24).
+The stability bench shunts every node to ground by 1 Gohm (at most 1.6 nA a node) in place of the fixture's 1 Tohm, and every other bench keeps the fixture's settings. Six variants were run on the failing stability run at ss_hot: KLU with 100 pS of gmin, 1 Gohm of shunt, KLU with 1 Gohm of shunt and 100 pS of gmin alone all converged and gave K between 4.193 and 4.195, while stronger pivoting and KLU with stronger pivoting failed. The 1 Gohm shunt was kept, and the stability bench then converged at all four corners (`signoff sim` of 2026-12-24).
 
 This is a fix of the simulation, not of the circuit, and it holds for the netlists as drawn now. A later change of a drawn cell can move the failure to another run, and the same options are then the first to try.
