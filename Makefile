@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts layout-plots typical test sizing crossings schematics clean
+.PHONY: all netlists layouts layout-plots schematic-plots typical test sizing crossings schematics clean
 
 all: netlists layouts typical
 
@@ -57,6 +57,11 @@ layout-plots: layouts
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd GDS=build/layout/$$cell.gds \
 	    -rd OUT=doc/plots/layout_$$cell.png -r layout/render.py || exit 1; \
 	done
+
+# render each leaf schematic for the datasheet
+schematic-plots:
+	@mkdir -p "$(HOME)/.xschem"
+	@$(PYTHON) design/plot_sheets.py --rcfile $(XSCHEMRC) --out doc/plots $(CELLS)
 
 # run the amplifier benches at typical
 typical: netlists

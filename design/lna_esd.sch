@@ -4,91 +4,109 @@ K {}
 V {}
 S {}
 E {}
-T {Input ESD protection} -400 -380 0 0 0.4 0.4 {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=rf_p}
-C {iopin.sym} -400 -250 0 0 {name=p2 lab=rf_n}
-C {iopin.sym} -400 -200 0 0 {name=p3 lab=vcc}
-C {iopin.sym} -400 -150 0 0 {name=p4 lab=vss}
-C {iopin.sym} -400 -100 0 0 {name=p5 lab=vss_rf}
-T {Pad diodes} -40 -220 0 0 0.3 0.3 {}
-T {default 2 kV areas, about 50 fF per pad} -40 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevdd_2kv.sym} 0 -100 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=vcc}
-C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=rf_p}
-C {lab_pin.sym} -30 -100 0 0 {name=l3 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 0 100 0 0 {name=D2 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} -30 100 0 0 {name=l4 lab=vcc}
-C {lab_pin.sym} 0 70 0 0 {name=l5 lab=rf_p}
-C {lab_pin.sym} 0 130 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 200 -100 0 0 {name=D3 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 0 {name=l7 lab=vcc}
-C {lab_pin.sym} 200 -70 0 0 {name=l8 lab=rf_n}
-C {lab_pin.sym} 170 -100 0 0 {name=l9 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 200 100 0 0 {name=D4 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 170 100 0 0 {name=l10 lab=vcc}
-C {lab_pin.sym} 200 70 0 0 {name=l11 lab=rf_n}
-C {lab_pin.sym} 200 130 0 0 {name=l12 lab=vss}
-T {RC trigger} 360 -220 0 0 0.3 0.3 {}
-T {100 kohm x 9.6 pF, about 1 us} 360 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 400 -130 0 0 {name=l13 lab=vcc}
-C {lab_pin.sym} 400 -70 0 0 {name=l14 lab=trig}
-T {10 segments of 19 um} 430 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C1 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l15 lab=trig}
-C {lab_pin.sym} 400 130 0 0 {name=l16 lab=vss}
-T {Gate driver} 560 -220 0 0 0.3 0.3 {}
-T {one stage, so the clamp is on while trig lags vcc} 560 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l17 lab=vcc}
-C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=trig}
-C {lab_pin.sym} 620 -70 0 0 {name=l19 lab=gate}
-C {lab_pin.sym} 620 -100 0 0 {name=l20 lab=vcc}
-T {200 um: clamp gate within 0.25 V of vcc in a 1.3 A pulse} 650 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=M2 l=0.45u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l21 lab=gate}
-C {lab_pin.sym} 580 100 0 0 {name=l22 lab=trig}
-C {lab_pin.sym} 620 130 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=l24 lab=vss}
-T {holds the clamp off in normal operation} 650 90 0 0 0.2 0.2 {}
-T {Rail clamp} 860 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M3 l=0.45u w=3000u ng=300 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l25 lab=vcc}
-C {lab_pin.sym} 880 0 0 0 {name=l26 lab=gate}
-C {lab_pin.sym} 920 30 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l28 lab=vss}
-T {3000 um: 1.3 A HBM peak at under 3.5 V} 950 -10 0 0 0.2 0.2 {}
-T {Ground pair} -40 220 0 0 0.3 0.3 {}
-T {four anti-parallel pairs of 2 kV diodes give vss_rf a path to vss and the clamp, about 3 V at 1.3 A. The diodes that conduct with vss_rf high are diodevdd_2kv with VDD on vss, so every substrate pin stays on vss} -40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevss_2kv.sym} 0 300 0 0 {name=D5 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} -30 300 0 0 {name=l30 lab=vcc}
-C {lab_pin.sym} 0 270 0 0 {name=l31 lab=vss_rf}
-C {lab_pin.sym} 0 330 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 200 300 0 0 {name=D6 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 200 330 0 0 {name=l34 lab=vss_rf}
-C {lab_pin.sym} 170 300 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 600 300 0 0 {name=D5_1 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 570 300 0 0 {name=l40 lab=vcc}
-C {lab_pin.sym} 600 270 0 0 {name=l41 lab=vss_rf}
-C {lab_pin.sym} 600 330 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 700 300 0 0 {name=D6_1 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 700 330 0 0 {name=l44 lab=vss_rf}
-C {lab_pin.sym} 670 300 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 800 300 0 0 {name=D5_2 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 770 300 0 0 {name=l46 lab=vcc}
-C {lab_pin.sym} 800 270 0 0 {name=l47 lab=vss_rf}
-C {lab_pin.sym} 800 330 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 900 300 0 0 {name=D6_2 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 900 330 0 0 {name=l50 lab=vss_rf}
-C {lab_pin.sym} 870 300 0 0 {name=l51 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1000 300 0 0 {name=D5_3 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 970 300 0 0 {name=l52 lab=vcc}
-C {lab_pin.sym} 1000 270 0 0 {name=l53 lab=vss_rf}
-C {lab_pin.sym} 1000 330 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 1100 300 0 0 {name=D6_3 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1100 330 0 0 {name=l56 lab=vss_rf}
-C {lab_pin.sym} 1070 300 0 0 {name=l57 lab=vss}
+T {Input ESD protection} -700 -560 0 0 0.5 0.5 {}
+C {iopin.sym} -700 -60 0 1 {name=p1 lab=rf_p}
+C {iopin.sym} 2000 -60 0 0 {name=p2 lab=rf_n}
+C {iopin.sym} -700 -320 0 1 {name=p3 lab=vcc}
+C {iopin.sym} -700 200 0 1 {name=p4 lab=vss}
+C {iopin.sym} -700 320 0 1 {name=p5 lab=vss_rf}
+N -700 -320 1800 -320 {lab=vcc}
+N -700 200 1910 200 {lab=vss}
+N -700 320 1600 320 {lab=vss_rf}
+T {Pad diodes} -620 -460 0 0 0.3 0.3 {}
+T {default 2 kV areas, about 50 fF per pad} -620 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_2kv.sym} -500 -170 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
+N -500 -200 -500 -320 {lab=vcc}
+N -500 -140 -500 -60 {lab=rf_p}
+N -530 -170 -610 -170 {lab=vss}
+N -610 -170 -610 200 {lab=vss}
+C {sg13g2_pr/diodevss_2kv.sym} -500 50 0 1 {name=D2 model=diodevss_2kv m=1 spiceprefix=X}
+N -500 20 -500 -60 {lab=rf_p}
+N -500 80 -500 200 {lab=vss}
+N -470 50 -390 50 {lab=vcc}
+N -390 50 -390 -320 {lab=vcc}
+N -700 -60 -500 -60 {lab=rf_p}
+T {RC trigger} -260 -460 0 0 0.3 0.3 {}
+T {100 kohm x 9.6 pF, about 1 us} -260 -420 0 0 0.2 0.2 {}
+T {R1: 10 segments of 19 um} -260 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -200 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
+N -200 -230 -200 -320 {lab=vcc}
+N -200 -170 -200 -60 {lab=trig}
+C {sg13g2_pr/cap_cmim.sym} -200 60 0 0 {name=C1 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+N -200 30 -200 -60 {lab=trig}
+N -200 90 -200 200 {lab=vss}
+N -200 -60 40 -60 {lab=trig}
+C {lab_wire.sym} -80 -60 0 0 {name=l1 lab=trig}
+T {Gate driver} 20 -460 0 0 0.3 0.3 {}
+T {one stage, so the clamp is on while trig lags vcc} 20 -420 0 0 0.2 0.2 {}
+T {M1: 200 um, clamp gate within 0.25 V of vcc in a 1.3 A pulse} 20 -395 0 0 0.2 0.2 {}
+T {M2 holds the clamp off in normal operation} 20 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -170 0 0 {name=M1 l=0.45u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 80 -200 80 -320 {lab=vcc}
+N 80 -170 80 -200 {lab=vcc}
+N 80 -140 80 -60 {lab=gate}
+N 40 -170 40 50 {lab=trig}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 50 0 0 {name=M2 l=0.45u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 80 20 80 -60 {lab=gate}
+N 80 50 80 80 {lab=vss}
+N 80 80 80 200 {lab=vss}
+N 80 -60 280 -60 {lab=gate}
+C {lab_wire.sym} 200 -60 0 0 {name=l2 lab=gate}
+T {Rail clamp} 400 -460 0 0 0.3 0.3 {}
+T {M3: 3000 um, 1.3 A HBM peak at under 3.5 V} 400 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=M3 l=0.45u w=3000u ng=300 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 320 -90 320 -320 {lab=vcc}
+N 320 -60 320 -30 {lab=vss}
+N 320 -30 320 200 {lab=vss}
+T {Ground pair} 490 370 0 0 0.3 0.3 {}
+T {four anti-parallel pairs of 2 kV diodes give vss_rf a path to vss and the clamp, about 3 V at 1.3 A} 490 410 0 0 0.2 0.2 {}
+T {The diodes that conduct with vss_rf high are diodevdd_2kv with VDD on vss, so every substrate pin stays on vss} 490 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevss_2kv.sym} 700 260 2 0 {name=D5 model=diodevss_2kv m=1 spiceprefix=X}
+N 700 230 700 200 {lab=vss}
+N 700 290 700 320 {lab=vss_rf}
+N 730 260 750 260 {lab=vcc}
+N 750 260 750 -320 {lab=vcc}
+C {sg13g2_pr/diodevdd_2kv.sym} 520 260 0 0 {name=D6 model=diodevdd_2kv m=1 spiceprefix=X}
+N 520 230 520 200 {lab=vss}
+N 520 290 520 320 {lab=vss_rf}
+N 490 260 490 200 {lab=vss}
+C {sg13g2_pr/diodevss_2kv.sym} 1000 260 2 0 {name=D5_1 model=diodevss_2kv m=1 spiceprefix=X}
+N 1000 230 1000 200 {lab=vss}
+N 1000 290 1000 320 {lab=vss_rf}
+N 1030 260 1050 260 {lab=vcc}
+N 1050 260 1050 -320 {lab=vcc}
+C {sg13g2_pr/diodevdd_2kv.sym} 820 260 0 0 {name=D6_1 model=diodevdd_2kv m=1 spiceprefix=X}
+N 820 230 820 200 {lab=vss}
+N 820 290 820 320 {lab=vss_rf}
+N 790 260 790 200 {lab=vss}
+C {sg13g2_pr/diodevss_2kv.sym} 1300 260 2 0 {name=D5_2 model=diodevss_2kv m=1 spiceprefix=X}
+N 1300 230 1300 200 {lab=vss}
+N 1300 290 1300 320 {lab=vss_rf}
+N 1330 260 1350 260 {lab=vcc}
+N 1350 260 1350 -320 {lab=vcc}
+C {sg13g2_pr/diodevdd_2kv.sym} 1120 260 0 0 {name=D6_2 model=diodevdd_2kv m=1 spiceprefix=X}
+N 1120 230 1120 200 {lab=vss}
+N 1120 290 1120 320 {lab=vss_rf}
+N 1090 260 1090 200 {lab=vss}
+C {sg13g2_pr/diodevss_2kv.sym} 1600 260 2 0 {name=D5_3 model=diodevss_2kv m=1 spiceprefix=X}
+N 1600 230 1600 200 {lab=vss}
+N 1600 290 1600 320 {lab=vss_rf}
+N 1630 260 1650 260 {lab=vcc}
+N 1650 260 1650 -320 {lab=vcc}
+C {sg13g2_pr/diodevdd_2kv.sym} 1420 260 0 0 {name=D6_3 model=diodevdd_2kv m=1 spiceprefix=X}
+N 1420 230 1420 200 {lab=vss}
+N 1420 290 1420 320 {lab=vss_rf}
+N 1390 260 1390 200 {lab=vss}
+T {Pad diodes} 1640 -460 0 0 0.3 0.3 {}
+T {D1 and D3 to vcc, D2 and D4 from vss} 1640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_2kv.sym} 1800 -170 0 1 {name=D3 model=diodevdd_2kv m=1 spiceprefix=X}
+N 1800 -200 1800 -320 {lab=vcc}
+N 1800 -140 1800 -60 {lab=rf_n}
+N 1830 -170 1910 -170 {lab=vss}
+N 1910 -170 1910 200 {lab=vss}
+C {sg13g2_pr/diodevss_2kv.sym} 1800 50 0 0 {name=D4 model=diodevss_2kv m=1 spiceprefix=X}
+N 1800 20 1800 -60 {lab=rf_n}
+N 1800 80 1800 200 {lab=vss}
+N 1770 50 1690 50 {lab=vcc}
+N 1690 50 1690 -320 {lab=vcc}
+N 1800 -60 2000 -60 {lab=rf_n}
