@@ -47,7 +47,7 @@ When the wired sheets replaced the labelled ones, each netlist was compared with
 | lna_tank | 33 | identical | 33 devices and 7 ports match |
 | lna_decap | 13 | identical | no layout |
 
-The planted fault `tests/faults/bank_bits_crossed.patch` now reroutes the gate risers of Mbank0 and Mbank1 on the tank sheet, so that tc1's line feeds Mbank0 and tc0's line runs on to Mbank1, crossing Mbank0's riser without a junction. Its layout part is unchanged. It applies to a clean copy with `patch -p1 --dry-run`, and the patched netlist differs from the clean one in the gates of XMbank0 and XMbank1 alone, exactly as before the redraw. `signoff run signoff/lna.toml --only faults` still catches it, in spec:tank_steps at tt (a step of -87.5 MHz against the least of 40 MHz), after 532 s. The label series for that patch, which the lna_tank layout note describes under "Schematic change", no longer exists. The fault `tests/faults/bias_row_wrong_leg.patch` touches only `layout/lna_bias.tcl` and still applies.
+The planted fault `tests/faults/bank_bits_crossed.patch` now reroutes the gate risers of Mbank0 and Mbank1 on the tank sheet, so that tc1's line feeds Mbank0 and tc0's line runs on to Mbank1, crossing Mbank0's riser without a junction. Its layout part is unchanged. It applies to a clean copy with `patch -p1 --dry-run`, and the patched netlist differs from the clean one in the gates of XMbank0 and XMbank1 alone, exactly as before the redraw. `signoff run signoff/lna.toml --only faults` still catches it, in spec:tank_steps at tt (a step of -87.5 MHz against a minimum of 40 MHz), after 532 s. The label series for that patch, which the lna_tank layout note describes under "Schematic change", no longer exists. The fault `tests/faults/bias_row_wrong_leg.patch` touches only `layout/lna_bias.tcl` and still applies.
 
 ## Problems met
 
