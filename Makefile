@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts layout-plots schematic-plots typical test sizing crossings schematics clean
+.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings schematics clean
 
 all: netlists layouts typical
 
@@ -62,6 +62,27 @@ layout-plots: layouts
 schematic-plots:
 	@mkdir -p "$(HOME)/.xschem"
 	@$(PYTHON) design/plot_sheets.py --rcfile $(XSCHEMRC) --out doc/plots $(CELLS)
+
+# Datasheet curves from one run, named in build/datasheet/run.txt: the model
+# bench at every corner, and the stability and tank sweep benches at tt
+DATASHEET_RUNS := build/datasheet
+datasheet: netlists layouts layout-plots schematic-plots sizing
+	@rm -rf $(DATASHEET_RUNS) && mkdir -p $(DATASHEET_RUNS)
+	@echo "make datasheet of $$(date +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)" \
+	  | tee $(DATASHEET_RUNS)/run.txt
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  echo "== model at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(DATASHEET_RUNS)/model_$$corner \
+	    >$(DATASHEET_RUNS)/model_$$corner.log 2>&1 || { cat $(DATASHEET_RUNS)/model_$$corner.log; exit 1; }; \
+	  head -1 $(DATASHEET_RUNS)/model_$$corner.log; \
+	done
+	@for bench in stability tank_sweep; do \
+	  echo "== $$bench at tt"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out $(DATASHEET_RUNS)/$${bench}_tt \
+	    >$(DATASHEET_RUNS)/$${bench}_tt.log 2>&1 || { cat $(DATASHEET_RUNS)/$${bench}_tt.log; exit 1; }; \
+	  head -1 $(DATASHEET_RUNS)/$${bench}_tt.log; \
+	done
+	$(PYTHON) doc/plots/make_plots.py --runs $(DATASHEET_RUNS) --out doc/plots
 
 # run the amplifier benches at typical
 typical: netlists

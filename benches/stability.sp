@@ -32,6 +32,10 @@ cport_p term_p out_p 1n
 cport_n term_n out_n 1n
 
 .control
+* curves for the datasheet go to the run folder
+set wr_singlescale
+set wr_vecnames
+
 .include $ROOT/benches/trim.ctl
 
 .include $ROOT/benches/conditions.ctl
@@ -80,6 +84,8 @@ foreach mode 1 2
   let s11 = {$forward}.s11
   let s21 = {$forward}.s21
 .include $ROOT/benches/rollett.ctl
+  let delta_magnitude = mag(delta)
+  wrdata stability_mode{$mode}.txt rollett delta_magnitude
   echo "stability: mode $mode (1 differential, 2 common), least K $&k_mode, greatest delta $&delta_mode"
   set k_mode$mode = "$&k_mode"
   set delta_mode$mode = "$&delta_mode"

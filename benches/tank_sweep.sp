@@ -15,6 +15,10 @@ rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
 
 .control
+* curves for the datasheet go to the run folder
+set wr_singlescale
+set wr_vecnames
+
 .include $ROOT/benches/conditions.ctl
 
 * DC level of the bank's switch nodes, held at vss by their resistors
@@ -34,6 +38,8 @@ foreach code 0 1 2 3 4 5 6 7
   reset
   ac lin 601 4.5g 6g
   let sweep_gain = mag(v(out_p) - v(out_n))
+  let sweep_gain_db = db(sweep_gain / 0.5)
+  wrdata tank_sweep_code{$code}.txt sweep_gain_db
   let sweep_mask = sweep_gain ge vecmax(sweep_gain)
   let sweep_peak = vecmax(real(frequency) * sweep_mask) / 1e6
   set peak$code = "$&sweep_peak"

@@ -1,0 +1,259 @@
+"""Small-signal model of the amplifier
+
+One half of the differential amplifier, in its differential mode, is solved
+as a nodal network at every frequency. vcc, vss_rf and the bias lines are
+AC ground in that mode.
+
+    source ─ Rs ─ pad ─ Lb ─ bin ─┤DC block├─ base ─┐
+                   │               cascode cell      ├─ tank ─ buffer ─ out ─ mixer
+              pad, ESD                    e ─ bus ─ wire ─ Le    │
+                                                          tank cell, Lt
+
+The pad, coils, wiring, wire loads and mixer are the design's lumped values,
+read from the SPICE levels. The cascode cell (with its DC blocks, feed
+resistors and extracted wiring), the tank cell, the buffer cell and the ESD
+cell enter as admittance matrices from block simulations at the same corner
+and bias code. The differential gain is twice the half circuit's out over
+its source EMF, as the ac bench defines it, and S11 is that of one side
+against 50 ohm.
+
+Noise sources, each uncorrelated with the others:
+    source resistance at 290 K, pad, coil and wiring resistances, the ESD
+    cell's and the tank cell's conductance and the mixer's resistance at
+    the corner temperature; the drivers' collector shot noise 2 q Ic
+    (referred to the tank node through the cascode), base shot noise
+    2 q Ib, base resistance 4 k T rb and the feed resistor; the followers'
+    and the sinks' collector shot noise at the output.
+The cascodes' noise and the followers' base noise are neglected, and the
+extracted capacitances count as noiseless.
+
+IIP3 comes from the drivers' collector current against base-emitter voltage
+in a block simulation, i = g1 v + g2 v^2 + g3 v^3, with the base-emitter
+voltage that the network gives at 5.2 GHz. It neglects the charge
+nonlinearity of the junction and diffusion capacitances, second-order
+products fed back through the emitter network at the difference and double
+frequencies, the cascode's and the buffer's distortion, and the bias
+network's response to the tones.
+"""
+
+import numpy as np
+
+from .blocks import coil_resistance
+from .network import BOLTZMANN, ELECTRON, T0, Network, kelvin, noise_figure_db, spline
+
+SOURCE_OHMS = 50.0
+CENTRE = 5.2e9
+FREQUENCIES = np.linspace(4.5e9, 6.0e9, 301)
+NODES = ("pad", "bin", "base", "e", "tank", "out")
+
+
+def coil_impedance(inductance, omega):
+    return 1j * omega * inductance + coil_resistance(inductance)
+
+
+def pad_admittance(capacitance, omega, quality=15.0):
+    """The lumped pad: its capacitance with the series resistance of a Q of
+    15 at 5.2 GHz."""
+    resistance = 1 / (2 * np.pi * CENTRE * capacitance * quality)
+    return 1 / (resistance + 1 / (1j * omega * capacitance)), resistance
+
+
+def reflection(port_volts):
+    """Reflection at a port fed by a unit EMF through 50 ohm, from the port's
+    voltage: the port voltage is (1 + gamma) / 2."""
+    return 2 * np.asarray(port_volts) - 1
+
+
+def power_series(volts, amperes, centre):
+    """g1, g2 and g3 of a current against voltage about a centre voltage,
+    from a fifth-order fit."""
+    g = np.polyfit(np.asarray(volts) - centre, np.asarray(amperes), 5)[::-1]
+    return g[1], g[2], g[3]
+
+
+def intercept_emf(fundamental, drive, g3, im3_transfer):
+    """Source EMF amplitude at the third-order intercept. fundamental is the
+    output per unit EMF, drive the nonlinear element's control voltage per
+    unit EMF, and im3_transfer the output per unit of the element's current.
+    The third-order current at the fundamental is 3/4 g3 v^3."""
+    return np.sqrt(abs(fundamental) / (0.75 * abs(g3) * abs(drive) ** 3 * abs(im3_transfer)))
+
+
+def available_dbm(emf_per_side):
+    """Available power of the differential source, 50 ohm a side, for a
+    given EMF amplitude on each side."""
+    watts = (2 * emf_per_side) ** 2 / (8 * 2 * SOURCE_OHMS)
+    return 10 * np.log10(watts / 1e-3)
+
+
+class Response:
+    """Gain, reflection and noise of the half circuit over frequency."""
+
+    def __init__(self, frequencies, gain, gamma, nf_db, network):
+        self.frequencies = frequencies
+        self.gain = gain
+        self.gamma = gamma
+        self.nf_db = nf_db
+        self.network = network
+
+    @property
+    def gain_db(self):
+        return 20 * np.log10(np.abs(self.gain))
+
+    @property
+    def s11_db(self):
+        return 20 * np.log10(np.abs(self.gamma))
+
+    def at(self, values, frequency=CENTRE):
+        return np.interp(frequency, self.frequencies, values)
+
+    def peak(self, low=4.7e9, high=5.7e9):
+        """Frequency and gain of the peak on the tester's 5 MHz grid."""
+        window = (self.frequencies >= low - 1) & (self.frequencies <= high + 1)
+        gains = self.gain_db[window]
+        best = int(np.argmax(gains))
+        return self.frequencies[window][best], gains[best]
+
+
+class Amplifier:
+    """The model at one corner and one condition (tester or corner)."""
+
+    def __init__(self, design, blocks, temperature_c):
+        self.design = design
+        self.blocks = blocks
+        self.kelvins = kelvin(temperature_c)
+        self.frequencies = FREQUENCIES
+        self.omega = 2 * np.pi * FREQUENCIES
+        grid = blocks.frequencies
+        self.cascode = {code: spline(grid, y, FREQUENCIES) for code, y in blocks.cascode.items()}
+        self.buffer = {code: spline(grid, y, FREQUENCIES) for code, y in blocks.buffer.items()}
+        self.tank = {code: spline(grid, y, FREQUENCIES) for code, y in blocks.tank.items()}
+        self.esd = spline(grid, blocks.esd, FREQUENCIES)
+
+    def driver(self, bias_code):
+        """Driver currents per side, the feed resistance and the base
+        resistance seen at the driver base at 5.2 GHz, from the cascode
+        cell's operating point and base port."""
+        op = self.blocks.driver[bias_code]
+        collector = op["collector_a"]
+        # the drivers' and the cascodes' base currents at about equal beta
+        base = (op["emitter_a"] - collector) / 2
+        if base <= 0:
+            raise ValueError(f"bias code {bias_code}: emitter current below collector current")
+        feed_drop = self.blocks.bias[bias_code]["vbias_v"] - op["vbe_v"]
+        if feed_drop <= 0:
+            raise ValueError(f"bias code {bias_code}: no drop across the feed resistors")
+        feed = feed_drop / base
+        y = self.cascode[bias_code]
+        centre = int(np.argmin(np.abs(FREQUENCIES - CENTRE)))
+        inner = y[centre, 1, 1] + y[centre, 1, 0]
+        omega = 2 * np.pi * FREQUENCIES[centre]
+        g_pi = base * ELECTRON / (BOLTZMANN * self.kelvins)
+        c_pi = inner.imag / omega
+        r_b = (1 / inner).real - g_pi / (omega * c_pi) ** 2
+        if r_b < 0:
+            raise ValueError(f"bias code {bias_code}: base resistance from the block is negative")
+        return collector, base, feed, r_b
+
+    def network(self, tank_code, bias_code, coil_scale=1.0, cap_scale=1.0):
+        """Nodal network of the half circuit for a unit source EMF."""
+        d = self.design
+        omega = self.omega
+        net = Network(self.frequencies, NODES)
+        kelvins = self.kelvins
+
+        # source, pad and ESD
+        net.admittance("pad", None, 1 / SOURCE_OHMS)
+        net.source("pad", 1 / SOURCE_OHMS)
+        net.noise_current(None, "pad", 4 * BOLTZMANN * T0 / SOURCE_OHMS, "source")
+        y_pad, r_pad = pad_admittance(d["pad_c"], omega)
+        net.admittance("pad", None, y_pad)
+        net.series_thermal(None, "pad", r_pad, y_pad, kelvins, "pad")
+        net.admittance("pad", None, self.esd)
+        net.thermal(None, "pad", self.esd, kelvins, "esd")
+
+        # base coil, with the driver's base resistance noise in series
+        lb = d["lb"] * coil_scale
+        y_lb = 1 / coil_impedance(lb, omega)
+        net.admittance("pad", "bin", y_lb)
+        net.series_thermal("pad", "bin", coil_resistance(lb), y_lb, kelvins, "base coil")
+        collector, base, feed, r_b = self.driver(bias_code)
+        net.series_thermal("pad", "bin", r_b, y_lb, kelvins, "base resistance")
+
+        # cascode cell and the wire loads between cells
+        net.multiport(("bin", "base", "e", "tank"), self.cascode[bias_code])
+        net.admittance("bin", None, 1j * omega * d["wire_bin_c"])
+        net.admittance("e", None, 1j * omega * d["wire_e_c"])
+        net.admittance("tank", None, 1j * omega * d["wire_tank_c"])
+        net.noise_current("base", "e", 2 * ELECTRON * base, "base shot")
+        net.thermal("base", None, 1 / feed, kelvins, "feed resistor")
+        net.noise_current("tank", "e", 2 * ELECTRON * collector, "collector shot")
+
+        # emitter bus, wiring and coil to vss_rf
+        le = d["le"] * coil_scale
+        z_e = (1j * omega * (d["emitter_bus_l"] + d["emitter_wire_l"]) + d["emitter_bus_r"]
+               + d["emitter_wire_r"] + coil_impedance(le, omega))
+        net.admittance("e", None, 1 / z_e)
+        r_e = d["emitter_bus_r"] + d["emitter_wire_r"] + coil_resistance(le)
+        net.series_thermal("e", None, r_e, 1 / z_e, kelvins, "emitter coil")
+
+        # tank cell, its capacitance scaled with the spread, and the tank coil
+        y_tank = self.tank[tank_code]
+        y_tank = y_tank.real + 1j * cap_scale * y_tank.imag
+        net.admittance("tank", None, y_tank)
+        net.thermal("tank", None, y_tank, kelvins, "tank cell")
+        lt = d["lt"] * coil_scale
+        z_t = (1j * omega * (d["tank_loop_l"] + d["tank_wire_l"]) + d["tank_loop_r"]
+               + d["tank_wire_r"] + coil_impedance(lt, omega))
+        net.admittance("tank", None, 1 / z_t)
+        r_t = d["tank_loop_r"] + d["tank_wire_r"] + coil_resistance(lt)
+        net.series_thermal("tank", None, r_t, 1 / z_t, kelvins, "tank coil")
+
+        # buffer cell into the output wire and the mixer
+        net.multiport(("tank", "out"), self.buffer[bias_code])
+        net.admittance("out", None, 1j * omega * (d["wire_out_c"] + d["mixer_c"]))
+        y_mixer = 1 / (d["mixer_r"] + 1 / (1j * omega * d["mixer_couple_c"]))
+        net.admittance("out", None, y_mixer)
+        net.series_thermal("out", None, d["mixer_r"], y_mixer, kelvins, "mixer")
+        follower = self.blocks.follower[bias_code]
+        net.noise_current(None, "out", 2 * ELECTRON * follower, "follower shot")
+        net.noise_current("out", None, 2 * ELECTRON * follower, "sink shot")
+        return net
+
+    def response(self, tank_code, bias_code, coil_scale=1.0, cap_scale=1.0, noise=True):
+        net = self.network(tank_code, bias_code, coil_scale, cap_scale)
+        volts = net.solve()
+        pad = volts[:, net.index["pad"]]
+        out = volts[:, net.index["out"]]
+        gain = 2 * out
+        gamma = reflection(pad)
+        nf_db = None
+        if noise:
+            shares = net.output_noise("out")
+            nf_db = noise_figure_db(shares, ["source"])
+        return Response(self.frequencies, gain, gamma, nf_db, net)
+
+    def gain_db_at_centre(self, tank_code, bias_code, coil_scale=1.0, cap_scale=1.0):
+        response = self.response(tank_code, bias_code, coil_scale, cap_scale, noise=False)
+        return response.at(response.gain_db)
+
+    def nonlinearity(self, bias_code):
+        """g1, g2 and g3 of the collector current about the operating point."""
+        volts, amperes = self.blocks.force[bias_code]
+        return power_series(volts, amperes, self.blocks.driver[bias_code]["vbe_v"])
+
+    def iip3_dbm(self, tank_code, bias_code):
+        """Input third-order intercept at 5.2 GHz, available power of the
+        differential 100 ohm source."""
+        net = self.network(tank_code, bias_code)
+        volts = net.solve()
+        centre = int(np.argmin(np.abs(self.frequencies - CENTRE)))
+        v_be = volts[centre, net.index["base"]] - volts[centre, net.index["e"]]
+        v_out = volts[centre, net.index["out"]]
+        row = net.transimpedance("out")[centre]
+        z_collector = row[net.index["tank"]] - row[net.index["e"]]
+        g1, g2, g3 = self.nonlinearity(bias_code)
+        return available_dbm(intercept_emf(v_out, v_be, g3, z_collector))
+
+    def supply_ma(self, bias_code):
+        return self.blocks.bias[bias_code]["supply_a"] * 1e3
