@@ -212,9 +212,13 @@ otherwise.
    * - D3
      - The schematics are symbols with net labels and no wires.
      - Minor
-     - Not done yet. Wired sheets and their datasheet figures are open
-       with the datasheet.
-     - Open item ``datasheet`` in ``signoff/pending``.
+     - Every leaf sheet is drawn with wires, signal left to right and
+       supplies at top and bottom. ``lna_esd`` and ``lna_buffer`` are drawn
+       by hand, and ``design/draw_cells.py`` writes the other four with
+       their repeated units as wired rows. Design note "Schematics".
+     - The six sheets' figures in the datasheet (``make schematic-plots``),
+       netlists compared device by device before and after, and the LVS
+       of the four drawn cells against the wired sheets.
    * - D4
      - No bench zaps an RF pad, so the drivers' reverse base-emitter voltage
        in a zap is unknown.

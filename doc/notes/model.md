@@ -1,0 +1,25 @@
+# Python model
+
+## Design
+
+The model in `model/` solves one half of the amplifier in its differential mode as a nodal network at every frequency from 4.5 to 6.0 GHz in 5 MHz steps (`model/network.py`, `model/amplifier.py`). The pad, the coils with their Q of 15, the wiring and bus estimates, the wire loads between cells and the mixer load are lumped elements whose values are read from `design/lna.spice`, `design/lna_core.spice` and `benches/fixture.spice`, so the model always follows the netlist. The cells enter as admittance matrices from block simulations at the same corner:
+
+| Block deck | Cell | What it gives |
+|---|---|---|
+| `bias.sp` | lna_bias, loaded by lna_cascode and lna_buffer, inside the package's DC network | Bias levels, driver current and supply current at every bias code |
+| `cascode.sp` | lna_cascode, on ideal sources at those levels | Four-port admittance (DC block input, driver base, emitter, tank node), driver currents, collector current against forced base-emitter voltage |
+| `buffer.sp` | lna_buffer | Two-port admittance (tank node, output) and follower current |
+| `tank.sp` | lna_tank | Admittance at every tank code |
+| `esd.sp` | lna_esd | Pad admittance |
+
+Each deck runs twice, at the tester's 27 C and 1.5 V and at the corner's own supply and temperature. The drawn cells enter through their extracted netlists, because the bench lists all six cells in `cell` and the decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Each port's admittance comes from one excitation a port, as Y = I V^-1, so a port voltage that differs slightly from its source's does not matter. The blocks are simulated at 31 frequencies and interpolated by a natural cubic spline.
+
+The `model` bench (`python3 -m model.bench`) runs the production trim on the model at the tester's conditions, simulates the whole amplifier at the kept codes at the corner, and prints the model's peak gain against the transistors' as `gain_error_db`. It also prints `iip3_dbm`, and the trim over a 9 by 9 grid of coil and capacitor deviations from -10 % to +10 %: the worst peak error (`trim_residual_mhz`), the share of the grid within 60 MHz and the largest deviation of coils and capacitors together, beyond the corner, that the bank still trims within 60 MHz in each direction.
+
+## Problems met
+
+**Block decks took five minutes a corner.** The first deck held every block and the driver copy in one circuit and changed codes with `alterparam` and `reset`. Each reset reloaded the kit's models, and every operating point of the combined circuit needed ngspice's gmin stepping, about 2 s each for 90 analyses. The blocks now sit in five small decks that change codes, supply and temperature only by `alter` and `option temp`. Only the bias deck, which holds the MOS-heavy bias cell, still needs about 1 s an operating point, and all five decks take about 16 s.
+
+**Driver current 4.6 % high.** With ideal supply and ground, the bias deck gave 4.61 mA a side at tt, against 4.31 mA in the amplifier. The bond wires lift the core's ground by about 7 mV and the emitters by as much through vss_rf, and the bias cell's output against its own ground fell with it. The bias deck now has the fixture's 0.5 ohm bond resistances and the coils' and wiring's series resistance in the tank and emitter feeds, and hands the cascode deck its levels against the emitter. The supply current then agreed with the amplifier's to 0.01 %.
+
+**Noise figure 0.35 dB low.** With only the source, passive losses and the drivers' shot and base-resistance noise, the model gave 1.40 dB at tt against 1.75 dB from `.noise`. The feed resistors (5.0 kohm, from the drop across them at the drivers' base current) and the followers' and sinks' shot noise at the output were added, and the model now gives 1.68 dB. The rest is the cascodes' and the followers' base noise, which the model neglects.
