@@ -59,36 +59,25 @@ C {lab_pin.sym} 920 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l28 lab=vss}
 T {3000 um: 1.3 A HBM peak at under 3.5 V} 950 -10 0 0 0.2 0.2 {}
 T {Ground pair} -40 220 0 0 0.3 0.3 {}
-T {four anti-parallel pairs of 2 kV diodes give vss_rf a path to vss and the clamp, about 3 V at 1.3 A. The diodes that conduct with vss_rf high are diodevdd_2kv with VDD on vss, so every substrate pin stays on vss} -40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevss_2kv.sym} 0 300 0 0 {name=D5 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} -30 300 0 0 {name=l30 lab=vcc}
-C {lab_pin.sym} 0 270 0 0 {name=l31 lab=vss_rf}
-C {lab_pin.sym} 0 330 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 200 300 0 0 {name=D6 model=diodevdd_2kv m=1 spiceprefix=X}
+T {D6 in four places conducts with vss_rf above vss: diodevdd_2kv with PAD on vss_rf and VDD on vss, m=4 each. 16 units hold a 1.3 A zap to about 1.7 V across the grounds, so the drivers keep under 1.6 V of reverse Vbe. 24 units pulled the common-mode K below 1 at ss_hot} -40 240 0 0 0.2 0.2 {}
+T {D5 conducts with vss_rf below vss through the n-well to substrate diode of a diodevdd_2kv whose PAD and VDD are both on vss_rf. It replaces four diodevss_2kv at a sixth of their capacitance. Every substrate pin stays on vss} -40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_2kv.sym} 0 300 0 0 {name=D5 model=diodevdd_2kv m=1 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l30 lab=vss_rf}
+C {lab_pin.sym} 0 330 0 0 {name=l31 lab=vss_rf}
+C {lab_pin.sym} -30 300 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/diodevdd_2kv.sym} 200 300 0 0 {name=D6 model=diodevdd_2kv m=4 spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 200 330 0 0 {name=l34 lab=vss_rf}
 C {lab_pin.sym} 170 300 0 0 {name=l35 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 600 300 0 0 {name=D5_1 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 570 300 0 0 {name=l40 lab=vcc}
-C {lab_pin.sym} 600 270 0 0 {name=l41 lab=vss_rf}
-C {lab_pin.sym} 600 330 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 700 300 0 0 {name=D6_1 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 700 270 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 700 330 0 0 {name=l44 lab=vss_rf}
-C {lab_pin.sym} 670 300 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 800 300 0 0 {name=D5_2 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 770 300 0 0 {name=l46 lab=vcc}
-C {lab_pin.sym} 800 270 0 0 {name=l47 lab=vss_rf}
-C {lab_pin.sym} 800 330 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 900 300 0 0 {name=D6_2 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 900 330 0 0 {name=l50 lab=vss_rf}
-C {lab_pin.sym} 870 300 0 0 {name=l51 lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1000 300 0 0 {name=D5_3 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 970 300 0 0 {name=l52 lab=vcc}
-C {lab_pin.sym} 1000 270 0 0 {name=l53 lab=vss_rf}
-C {lab_pin.sym} 1000 330 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/diodevdd_2kv.sym} 1100 300 0 0 {name=D6_3 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 270 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1100 330 0 0 {name=l56 lab=vss_rf}
-C {lab_pin.sym} 1070 300 0 0 {name=l57 lab=vss}
+C {sg13g2_pr/diodevdd_2kv.sym} 400 300 0 0 {name=D6_1 model=diodevdd_2kv m=4 spiceprefix=X}
+C {lab_pin.sym} 400 270 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 400 330 0 0 {name=l44 lab=vss_rf}
+C {lab_pin.sym} 370 300 0 0 {name=l45 lab=vss}
+C {sg13g2_pr/diodevdd_2kv.sym} 600 300 0 0 {name=D6_2 model=diodevdd_2kv m=4 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 600 330 0 0 {name=l50 lab=vss_rf}
+C {lab_pin.sym} 570 300 0 0 {name=l51 lab=vss}
+C {sg13g2_pr/diodevdd_2kv.sym} 800 300 0 0 {name=D6_3 model=diodevdd_2kv m=4 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 800 330 0 0 {name=l56 lab=vss_rf}
+C {lab_pin.sym} 770 300 0 0 {name=l57 lab=vss}

@@ -23,6 +23,8 @@ The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by o
 | M1 | sg13_hv_pmos | w = 200 um, l = 0.45 um, ng = 20 | Keeps the clamp gate within 0.25 V of vcc during a 1.3 A pulse |
 | M2 | sg13_hv_nmos | w = 50 um, l = 0.45 um, ng = 5 | Holds the clamp gate at vss in normal operation |
 | M3 | sg13_hv_nmos | w = 3000 um, l = 0.45 um, ng = 300 | Carries the 1.3 A HBM peak at under 3.5 V |
+| D6, D6_1 to D6_3 | diodevdd_2kv | m = 4 each, PAD on vss_rf, VDD on vss | Ground pair for vss_rf above vss |
+| D5 | diodevdd_2kv | m = 1, PAD and VDD on vss_rf | Ground pair for vss_rf below vss, through its n-well to substrate diode |
 
 The trigger network draws no static current, because C1 blocks it. The static current is the off-state leakage of M3 and M1 plus the reverse current of the diodes.
 
@@ -70,8 +72,19 @@ The testbench `benches/rppd_noise.sp` compares the output noise of a kit rppd (w
 
 ## Ground pair
 
-`vss_rf`, the emitter coils' own ground pad, is joined to `vss` by four anti-parallel pairs of 2 kV diodes, so a zap between `vss_rf` and any other pin reaches the clamp through diodes. With one pair the bench's 2 kV pulse into `vss_rf` left 8.5 V across the grounds, because the diode model's series resistance is about 5.7 ohm.
+`vss_rf`, the emitter coils' own ground pad, is joined to `vss` by diodes in both directions, so a zap between `vss_rf` and any other pin reaches the clamp through diodes. The kit's diodes carry their substrate pin (VSS) on the substrate, which is `vss`, so every device of the pair has its VSS pin on `vss`.
 
-The kit's diodes carry their substrate pin (VSS) on the substrate, which is `vss`. The diodes that conduct with `vss_rf` below `vss` are diodevss_2kv with PAD on `vss_rf` and VSS on `vss`. The diodes that conduct with `vss_rf` above `vss` were first also diodevss_2kv, with VSS on `vss_rf`, which cannot be built: in silicon their substrate pin would tie `vss_rf` to `vss` through the substrate. They are now diodevdd_2kv with PAD on `vss_rf` and both VDD and VSS on `vss`, so every substrate pin is on `vss`.
+- With `vss_rf` above `vss`, the current flows through D6 in four places: diodevdd_2kv with PAD on `vss_rf` and VDD on `vss`, each with m = 4, so 16 units in parallel.
+- With `vss_rf` below `vss`, the current flows through D5, one diodevdd_2kv with PAD and VDD both on `vss_rf`. Its own diode is shorted, and the n-well to substrate diode of the cell (the kit's dsub_2kv, 0.02 ohm) conducts from `vss` to `vss_rf`.
 
-With this change the peak across the grounds on the bench's pulse rose from 2.9 V to 3.71 V at tt (`hbm_ground_peak_v`, `signoff sim` of 2026-12-24), against the 5 V row. Whether the drivers' emitter-base junctions take part of that pulse is not simulated, because no bench zaps the whole amplifier yet.
+The pair was first four anti-parallel pairs of single diodes, with diodevss_2kv (PAD on `vss_rf`) for `vss_rf` below `vss`. A 2 kV zap into `vss_rf` then left 3.71 V across the grounds at tt, and the whole-amplifier HBM bench (design note "HBM zaps on the whole amplifier") showed the drivers taking 3.27 V of it as reverse base-emitter voltage, against the card's vbe_max of 1.6 V. The series resistance of one diodevdd_2kv is about 8.3 ohm (rs of 289.6 over its area of 35), so the pair needs many units in parallel. Every unit also adds about 30 fF between the grounds, and that capacitance reaches the common mode of the drivers: with 24 units the least common-mode K at tt fell from 2.92 to -0.38, and with 16 units beside the four diodevss_2kv it fell to 0.87 at ss_hot. The well diode of D5 has a sixth of the capacitance of those four diodevss_2kv and a lower resistance, and it made room for the 16 units.
+
+| Figure, tt unless stated | Four single pairs | Present pair |
+|---|---|---|
+| Peak across the grounds, zap into vss_rf (`hbm_ground_peak_v`, either polarity) | 3.71 V | 1.65 V |
+| Drivers' reverse Vbe, zap into vss_rf | 3.27 V | 1.43 V |
+| Least common-mode K, tt / ss_cold / ss_hot / ff_cold | 2.92 / 2.98 / 4.20 / 1.75 | 2.21 / 2.42 / 2.11 / 1.77 |
+
+The cell's name gives its 2 kV HBM class for its own diode. The kit states no rating for the n-well to substrate diode that D5 uses, whose model has a series resistance of 0.02 ohm, so that path rests on the model alone.
+
+After this change the ESD testbench was run again at tt only (`signoff sim` of 2026-12-24): clamp_leak_ua 0.00011, ramp_clamp_ma 0.0020, hbm_peak_v 2.84, pad_cap_ff 50.2 and hbm_ground_peak_v 1.65. The corner table above predates it. The ac bench, run once at ss_hot after the change, gave 13.96 dB of gain after trim and a worst S11 of -10.72 dB, and its rows at ss_hot held (ten mismatch samples from 13.79 to 14.09 dB, 14.01 and 14.15 dB with iref 10 % low and high, -10.72 dB with the inputs at vcc, 13.2 mA after trim). The ac bench was not run at the other corners, and the other amplifier benches were not run.

@@ -1,0 +1,128 @@
+# HBM zaps on the whole amplifier
+
+The ESD testbench of lna_esd zaps the cell alone. The drivers of lna_cascode sit behind it: each base is joined to its RF pad through the base coil and a DC block of about 2 pF (cap_cmim, 36 um by 36 um), and each emitter returns through the emitter coil to `vss_rf`, which reaches `vss` only through the ground pair of lna_esd. What the drivers and the other HBTs see during a zap therefore depends on the whole amplifier, and the testbench `benches/esd_rf.sp` zaps the whole unpowered `lna`: extracted lna_cascode, lna_bias, lna_tank and lna_buffer, schematic lna_esd and lna_decap, and the pad and coil models.
+
+## Testbench
+
+The HBM network is the one of the ESD testbench: 100 pF charged to 2 kV (through `ic` on the capacitor and `tran ... uic`), 1.5 kohm, and 1.5 uH for a current rise of about 2 ns. The RF pins are driven at the pad. vcc, vss and vss_rf come through the bench's usual bond wires of 1 nH and 0.5 ohm. The pin that is zapped is joined to the network by 1 mohm, the pin zapped against is tied to ground by 1 mohm, and every other path is 1 Tohm. Every pin also has 1 Gohm to ground, because the trim pins reach only MOS gates and ngspice needs a DC path there. A floating pin therefore sees at most 2 uA of the pulse through that resistor. The out, iref and trim pins are never zapped and stay floating.
+
+One copy of the amplifier is zapped 14 times. Before each zap the control section sets the paths with `alterparam` and `reset`, saves the nets it needs, and runs 600 ns (four time constants of the network) with the step limited to 2 ns. A limit of 5 ns gave the same peaks on the zap whose peak comes latest.
+
+| Zap | Into | Against | Zap | Into | Against |
+|---|---|---|---|---|---|
+| 1, 2 | rfin_p, +2 kV and -2 kV | vss | 7, 8 | rfin_n, +2 kV and -2 kV | vss |
+| 3, 4 | rfin_p | vcc | 9, 10 | rfin_n | vcc |
+| 5, 6 | rfin_p | vss_rf | 11, 12 | rfin_n | vss_rf |
+| 13, 14 | vss_rf, +2 kV and -2 kV | vss | | | |
+
+The bench prints one line for each zap as it runs, then the worst of the 14 zaps for each figure, and beside it the number of the zap that gave it (`..._zap`).
+
+| Figure | Definition |
+|---|---|
+| `driver_reverse_vbe_v` | Greatest V(e) - V(b) of a driver, from the nets `xcascode.base_p` and `base_n` and the emitter nets `e_p` and `e_n` |
+| `ground_reverse_vbe_v` | The same over zaps 13 and 14 only |
+| `hbt_reverse_vbe_v` | Greatest V(e) - V(b) of a cascode, follower or buffer sink |
+| `hbt_vce_v` | Greatest V(c) - V(e) of a driver, cascode, follower or buffer sink, collector above emitter |
+| `hbt_vcb_v` | Greatest V(c) - V(b) of the same HBTs |
+| `vcc_peak_v` | Peak of vcc over vss on the chip |
+| `pad_p_diode_peak_a`, `pad_n_diode_peak_a` | Greatest current, either direction, in one pad diode of rfin_p (D1, D2) or rfin_n (D3, D4) |
+| `ground_pair_peak_a` | Greatest current through the ground pair as a whole, taken as the current that enters vss_rf by its bond wire less what leaves through the emitter coils |
+| `pad_diode_reverse_v` | Greatest reverse voltage across a pad diode, from vcc to the pad or from the pad to vss |
+
+The bias block's HBTs are not probed. They sit between iref, vss and their own nodes, away from the pads.
+
+## Limits
+
+Each figure has a row of the project's own in the sign-off configuration, against a limit taken from the kit.
+
+| Row | Limit | Source in the kit |
+|---|---|---|
+| `zap_driver_reverse_vbe`, `zap_ground_reverse_vbe`, `zap_hbt_reverse_vbe` | 1.6 V | vbe_max of the npn13G2 card, `sg13g2_hbt_mod.lib` |
+| `zap_hbt_vce` | 1.6 V | vce_max of the same card |
+| `zap_hbt_vcb` | 5.1 V | vbc_max of the same card |
+| `zap_vcc` | 5 V | The bar of the clamp's own HBM row, under the least drain breakdown of sg13_hv_nmos (BVDSSNHV045, 5.3 V) in the SG13G2 Process Specification (Rev. 1.2), section 2.4, HV-NMOS |
+| `zap_pad_p_diode`, `zap_pad_n_diode`, `zap_ground_pair` | 1.33 A | The 2 kV HBM class in the names diodevdd_2kv and diodevss_2kv, `sg13g2_esd.lib`: 2 kV through 1.5 kohm. The ground pair as a whole is held to the class of one diode |
+| `zap_pad_diode_reverse` | 11.28 V | bv of diodevss_mod in `sg13g2_esd.lib` (diodevdd_mod has 11.81 V) |
+
+Note that the card's limits are not the least values that the process specification guarantees for its test device (section 3.1, npn13g2): BVEBO is 1.0 V at least and 1.6 V as target, BVCEO 1.4 V and 1.6 V, BVCBO 3.8 V and 4.8 V. The specification gives VGS of at most 3.3 V for the hv devices in operation, which is not an ESD rating. The VBIC card has no emitter-base breakdown, so a reverse Vbe above its limit is not clamped by the model and the printed voltage is the stress itself.
+
+The rows apply at all four corners. The part is unpowered, but the kit's HBT corners move the junction capacitances, and the diodes and the clamp change with temperature. At about 2 minutes a corner the bench is cheap enough to run at each.
+
+## What the zaps showed
+
+The table gives each zap at tt with the present lna_esd (zaps 7 to 12 match 1 to 6 within 1 %).
+
+| Zap | Driver reverse Vbe (V) | Other reverse Vbe (V) | Vce (V) | Vcb (V) | vcc (V) | Pad diode (A) | Ground pair (A) | Pad diode reverse (V) |
+|---|---|---|---|---|---|---|---|---|
+| 1, +2 kV rfin_p against vss | 0.98 | 0.89 | 2.22 | 2.47 | 2.82 | 1.12 | 0.04 | 12.90 |
+| 2, -2 kV rfin_p against vss | 5.41 | 1.68 | 1.13 | 5.43 | 0.06 | 1.29 | 0.005 | 8.53 |
+| 3, +2 kV rfin_p against vcc | 1.07 | 0.98 | 0.19 | 0.84 | 0.03 | 1.29 | 0.02 | 11.45 |
+| 4, -2 kV rfin_p against vcc | 5.34 | 2.33 | 3.27 | 6.99 | 2.82 | 1.29 | 0.005 | 11.35 |
+| 5, +2 kV rfin_p against vss_rf | 0.15 | 0.78 | 3.11 | 2.37 | 2.65 | 1.14 | 1.10 | 12.82 |
+| 6, -2 kV rfin_p against vss_rf | 7.46 | 1.34 | 0.72 | 5.31 | 0.06 | 1.29 | 1.29 | 8.53 |
+| 13, +2 kV vss_rf against vss | 1.43 | 0.39 | 0.003 | 0.13 | 0.004 | 0.001 | 1.30 | 0.71 |
+| 14, -2 kV vss_rf against vss | 0.00 | 0.01 | 0.64 | 0.20 | 0.00 | 0.001 | 1.30 | 0.60 |
+
+### Negative zaps into an RF pad
+
+The pad diode that conducts, D2 or D4 (diodevss_2kv), has a series resistance of 5.7 ohm (rs of 200 over its area of 35). At 1.29 A the pad falls to about -8.5 V against vss, and further by the drop of the ground pair when the zap is against vss_rf. Within the first 3 ns the driver base follows the pad through the DC block, while the emitter stays on vss_rf, so the drivers see 5.3 to 7.5 V of reverse Vbe and their collector-base junction up to 7 V. The base recovers only through the bias feed resistor, so the stress is long: with the first ground pair zap 6 still gave 2.2 V of reverse Vbe at 100 ns. Against vcc the clamp also turns on, and in the first nanosecond the cascode sees 3.27 V of Vce. Late in the pulse (about 200 to 460 ns) the driver Vce reaches 2.9 V and the cascode base, held by its decoupling, lags its emitter by 2.3 V.
+
+### Positive zaps into an RF pad
+
+D1 or D3 (diodevdd_2kv, 8.3 ohm) carries the pulse to vcc, and the clamp holds vcc at 2.8 V over vss at 1.1 to 1.3 A. The pad rises to 12.9 V, which puts 12.9 V across D2 in reverse, beyond its bv of 11.28 V, so D2 breaks down and carries about 0.17 A (zap 1 alone, first ground pair). With vcc at 2.8 V the buffer sink (out_p to vss, with the follower between it and vcc) sees 2.2 V of Vce, and the cascode about 2 V in the first nanosecond. Against vss_rf the emitters sit below vss by the drop of the ground pair as well, and the worst Vce reaches 3.1 V. The DC block charges while the base conducts, so the base ends up to 1.1 V below its emitter as the pulse decays.
+
+### Zaps into vss_rf
+
+The emitters follow vss_rf while the bases stay near vss through the bias network, so the drivers' reverse Vbe is the voltage across the ground pair less 0.2 to 0.4 V. With the first ground pair this was 3.27 V at tt. With vss_rf below vss the drivers are forward biased.
+
+## Ground pair
+
+With the first ground pair, zap 13 left 3.71 V across the grounds and 3.27 V of reverse Vbe on the drivers at tt (3.26 V at ss_cold). One diodevdd_2kv has 8.3 ohm of series resistance, so four in parallel drop 2.7 V at 1.3 A on top of the junction. Every unit added against it also puts about 30 fF between vss_rf and vss, and that capacitance reaches the common mode of the drivers. The stability figures below come from `signoff sim` of the stability bench. The zap figures come from this bench, or where marked from zap 13 alone, run by hand from the generated deck with the cell's netlist edited.
+
+| Ground pair | Zap 13 reverse Vbe (V) | Least common-mode K | Kept |
+|---|---|---|---|
+| 4 diodevss_2kv and 4 diodevdd_2kv (first) | 3.27 tt, 3.26 ss_cold | 2.92 tt, 2.98 ss_cold, 4.20 ss_hot, 1.75 ff_cold | no |
+| diodevdd_2kv m = 6 in four places | 1.23 tt, 1.25 ss_cold, 1.27 ff_cold | -0.38 tt | no |
+| the same, and diodevss_2kv m = 6 in four places | 1.23 tt | not run | no: zap 5 Vce rose from 2.75 to 2.97 V and vcc from 2.18 to 2.49 V |
+| diodevdd_2kv m = 2 in four places | 2.03 tt (zap 13 alone) | 2.86 tt | no |
+| diodevdd_2kv m = 3 in four places | 1.63 tt, 1.65 ss_cold, 1.67 ff_cold (zap 13 alone) | 2.30 ss_hot | no |
+| diodevdd_2kv m = 4 in four places, 4 diodevss_2kv | 1.43 tt, 1.45 ss_cold, 1.47 ff_cold (zap 13 alone) | 1.42 tt, 1.98 ss_cold, 0.87 ss_hot, 1.64 ff_cold | no |
+| diodevdd_2kv m = 4 in four places, one n-well diode (D5) | 1.43 tt, 1.45 ss_cold, 1.38 ss_hot, 1.47 ff_cold | 2.21 tt, 2.42 ss_cold, 2.11 ss_hot, 1.77 ff_cold | yes |
+
+In the kept version the diodes that conduct with vss_rf above vss are diodevdd_2kv with m = 4 in four places, and the four diodevss_2kv that conducted with vss_rf below vss are replaced by one diodevdd_2kv whose PAD and VDD are both on vss_rf. Its n-well to substrate diode carries that polarity at a sixth of the capacitance. The design note of lna_esd gives the details. The ESD testbench gave hbm_ground_peak_v 1.65 V at tt (3.71 V before), and clamp_leak_ua, ramp_clamp_ma, hbm_peak_v and pad_cap_ff within 6 % of their earlier values.
+
+## Attempts on the RF zaps that were not kept
+
+Both were run by hand from the generated deck with the cell's netlist edited, at tt.
+
+| Change | Result | Why it was not kept |
+|---|---|---|
+| Pad diodes D1 to D4 with m = 4, ground pair at m = 6 both ways | Reverse Vbe of zap 6 from 7.25 to 3.33 V and of zap 2 from 5.39 to 1.85 V (those two zaps only) | Still above 1.6 V, and the pad capacitance would rise from about 50 fF to roughly 200 fF. 90 fF more input capacitance from the drawn cascode cell had already taken S11 at ss_hot to -7.94 dB until the coils were swept again (design note "Match after layout"), and the base coil sits in the `lna` level. Neither the pad capacitance nor S11 was simulated for this attempt |
+| Clamp M3 6000 um and M1 400 um, ground pair at m = 6 | vcc from 2.83 to 2.39 V, worst Vce from 3.27 to 2.89 V, zap 1 Vce from 2.23 to 1.84 V | No row closes, so the clamp stayed as drawn in the schematic |
+
+## Open rows
+
+The negative RF zaps bring the base of a driver down with its pad through the DC block, and no device of lna_esd reaches the base or emitter nets. Four times the pad diodes (1.4 ohm for D2) still left 1.85 V in zap 2 and 3.33 V in zap 6, so pad diodes alone would need many times the present pad capacitance. The positive zaps break down the opposite pad diode for the same reason, the series resistance of D1. The mend therefore lies in the drawn cascode cell or the match: a clamp across each driver's base and emitter (or from the base to vss_rf) inside lna_cascode, or larger pad diodes together with a new base coil in the `lna` level. Neither was built or simulated. Until then `zap_driver_reverse_vbe`, `zap_hbt_reverse_vbe`, `zap_hbt_vce`, `zap_hbt_vcb` and `zap_pad_diode_reverse` are missed at every corner.
+
+## Figures at each corner
+
+From `signoff sim` of the bench on 2026-12-24. The four corner columns are the present lna_esd, and the last two the first ground pair, which was run at tt and ss_cold only. The zap that gave each figure is in parentheses.
+
+| Figure | Row limit | tt | ss_cold | ss_hot | ff_cold | tt, first pair | ss_cold, first pair |
+|---|---|---|---|---|---|---|---|
+| driver_reverse_vbe_v (V) | 1.6 | 7.46 (6) | 7.67 (12) | 7.57 (12) | 7.31 (6) | 9.32 (6) | 9.54 (12) |
+| ground_reverse_vbe_v (V) | 1.6 | 1.43 (13) | 1.45 (13) | 1.38 (13) | 1.47 (13) | 3.27 (13) | 3.26 (13) |
+| hbt_reverse_vbe_v (V) | 1.6 | 2.33 (10) | 2.64 (4) | 2.45 (4) | 2.13 (10) | 2.32 (4) | 2.63 (4) |
+| hbt_vce_v (V) | 1.6 | 3.27 (4) | 3.43 (4) | 3.59 (4) | 3.04 (4) | 3.27 (4) | 3.42 (4) |
+| hbt_vcb_v (V) | 5.1 | 6.99 (10) | 7.08 (4) | 7.30 (4) | 6.66 (10) | 6.99 (10) | 7.08 (10) |
+| vcc_peak_v (V) | 5 | 2.82 (4) | 2.94 (10) | 3.26 (1) | 2.52 (10) | 2.82 (4) | 2.94 (10) |
+| pad_p_diode_peak_a (A) | 1.33 | 1.29 (2) | 1.29 (2) | 1.29 (2) | 1.29 (2) | 1.29 (2) | 1.29 (2) |
+| pad_n_diode_peak_a (A) | 1.33 | 1.29 (8) | 1.29 (8) | 1.29 (8) | 1.29 (8) | 1.29 (8) | 1.29 (8) |
+| ground_pair_peak_a (A) | 1.33 | 1.30 (13) | 1.30 (14) | 1.30 (13) | 1.30 (13) | 1.30 (13) | 1.30 (13) |
+| pad_diode_reverse_v (V) | 11.28 | 12.90 (1) | 12.90 (1) | 13.10 (7) | 12.74 (7) | 12.91 (7) | 12.90 (1) |
+
+The first-pair runs printed the ground zap's reverse Vbe on zap 13's progress line, before the bench had the figure of its own.
+
+At ss_hot vcc reaches 3.26 V, under the row's 5 V but near the 3.3 V that the process specification gives for the hv gates in operation.
+
+The bench takes about 2 minutes at a corner on one thread: 117 s at tt, 127 s at ss_cold, 99 s at ss_hot and 117 s at ff_cold.
