@@ -59,41 +59,26 @@ N 320 -90 320 -320 {lab=vcc}
 N 320 -60 320 -30 {lab=vss}
 N 320 -30 320 200 {lab=vss}
 T {Ground pair} 490 370 0 0 0.3 0.3 {}
-T {four anti-parallel pairs of 2 kV diodes give vss_rf a path to vss and the clamp, about 3 V at 1.3 A} 490 410 0 0 0.2 0.2 {}
-T {The diodes that conduct with vss_rf high are diodevdd_2kv with VDD on vss, so every substrate pin stays on vss} 490 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevss_2kv.sym} 700 260 2 0 {name=D5 model=diodevss_2kv m=1 spiceprefix=X}
-N 700 230 700 200 {lab=vss}
+T {Four diodevdd_2kv with m=4 (D6), PAD on vss_rf and VDD on vss, hold a 1.3 A zap to about 1.7 V across the grounds} 490 410 0 0 0.2 0.2 {}
+T {D5 conducts with vss_rf below vss through the n-well diode of a diodevdd_2kv with PAD and VDD on vss_rf. Every substrate pin stays on vss} 490 435 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_2kv.sym} 700 260 2 0 {name=D5 model=diodevdd_2kv m=1 spiceprefix=X}
+N 700 230 660 230 {lab=vss_rf}
+N 660 230 660 320 {lab=vss_rf}
 N 700 290 700 320 {lab=vss_rf}
-N 730 260 750 260 {lab=vcc}
-N 750 260 750 -320 {lab=vcc}
-C {sg13g2_pr/diodevdd_2kv.sym} 520 260 0 0 {name=D6 model=diodevdd_2kv m=1 spiceprefix=X}
+N 730 260 730 200 {lab=vss}
+C {sg13g2_pr/diodevdd_2kv.sym} 520 260 0 0 {name=D6 model=diodevdd_2kv m=4 spiceprefix=X}
 N 520 230 520 200 {lab=vss}
 N 520 290 520 320 {lab=vss_rf}
 N 490 260 490 200 {lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1000 260 2 0 {name=D5_1 model=diodevss_2kv m=1 spiceprefix=X}
-N 1000 230 1000 200 {lab=vss}
-N 1000 290 1000 320 {lab=vss_rf}
-N 1030 260 1050 260 {lab=vcc}
-N 1050 260 1050 -320 {lab=vcc}
-C {sg13g2_pr/diodevdd_2kv.sym} 820 260 0 0 {name=D6_1 model=diodevdd_2kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevdd_2kv.sym} 820 260 0 0 {name=D6_1 model=diodevdd_2kv m=4 spiceprefix=X}
 N 820 230 820 200 {lab=vss}
 N 820 290 820 320 {lab=vss_rf}
 N 790 260 790 200 {lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1300 260 2 0 {name=D5_2 model=diodevss_2kv m=1 spiceprefix=X}
-N 1300 230 1300 200 {lab=vss}
-N 1300 290 1300 320 {lab=vss_rf}
-N 1330 260 1350 260 {lab=vcc}
-N 1350 260 1350 -320 {lab=vcc}
-C {sg13g2_pr/diodevdd_2kv.sym} 1120 260 0 0 {name=D6_2 model=diodevdd_2kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevdd_2kv.sym} 1120 260 0 0 {name=D6_2 model=diodevdd_2kv m=4 spiceprefix=X}
 N 1120 230 1120 200 {lab=vss}
 N 1120 290 1120 320 {lab=vss_rf}
 N 1090 260 1090 200 {lab=vss}
-C {sg13g2_pr/diodevss_2kv.sym} 1600 260 2 0 {name=D5_3 model=diodevss_2kv m=1 spiceprefix=X}
-N 1600 230 1600 200 {lab=vss}
-N 1600 290 1600 320 {lab=vss_rf}
-N 1630 260 1650 260 {lab=vcc}
-N 1650 260 1650 -320 {lab=vcc}
-C {sg13g2_pr/diodevdd_2kv.sym} 1420 260 0 0 {name=D6_3 model=diodevdd_2kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevdd_2kv.sym} 1420 260 0 0 {name=D6_3 model=diodevdd_2kv m=4 spiceprefix=X}
 N 1420 230 1420 200 {lab=vss}
 N 1420 290 1420 320 {lab=vss_rf}
 N 1390 260 1390 200 {lab=vss}
