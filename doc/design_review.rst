@@ -145,9 +145,8 @@ changes, and who worked by hand calculation from the model cards.
      - Four anti-parallel pairs of diodevss_2kv between vss_rf and vss, in
        ``lna_esd``. One pair left 8.5 V across the grounds at 1.3 A, four
        leave about 2.9 V and keep the common mode stable (K at least 2.79).
-     - Row ``clamp_ground_hbm`` (at most 5 V) and the stability rows. A
-       bench of the whole amplifier under a zap is not built yet and is on
-       the open items.
+     - Row ``clamp_ground_hbm`` (at most 5 V) and the stability rows. The
+       ground pair was rebuilt later for E5 and D4.
    * - T2
      - The bank switches' drains and sources would float with no DC path, so
        a set bit would leave its switch barely on.
@@ -223,8 +222,16 @@ otherwise.
      - No bench zaps an RF pad, so the drivers' reverse base-emitter voltage
        in a zap is unknown.
      - Serious
-     - Not done yet.
-     - Open item ``esd_whole_amplifier`` in ``signoff/pending``.
+     - The ``esd_rf`` bench zaps the whole unpowered amplifier 14 times: each
+       RF pad against vss, vcc and vss_rf and vss_rf against vss, both
+       polarities. A negative pad zap drove 7.46 V of reverse Vbe into the
+       drivers, through the DC block. Five of its rows are still missed and
+       stand in ``signoff/pending``. Design note "HBM zaps on the whole
+       amplifier".
+     - Rows ``zap_driver_reverse_vbe``, ``zap_ground_reverse_vbe``,
+       ``zap_hbt_reverse_vbe``, ``zap_hbt_vce``, ``zap_hbt_vcb``,
+       ``zap_vcc``, ``zap_pad_p_diode``, ``zap_pad_n_diode``,
+       ``zap_ground_pair`` and ``zap_pad_diode_reverse`` at every corner.
    * - E1
      - Extraction sees no inductance, and each pH of tank loop lowers the
        peak by 9.3 MHz.
@@ -264,6 +271,10 @@ otherwise.
        with VSS on vss_rf cannot be built.
      - Serious
      - The diodes that conduct with vss_rf high are diodevdd_2kv with PAD on
-       vss_rf and VDD and VSS on vss.
-     - Rows ``clamp_ground_hbm`` and the stability rows. The zap of the whole
-       amplifier between the grounds is open with D4.
+       vss_rf and VDD and VSS on vss. The zap of the whole amplifier between
+       the grounds then gave the drivers 3.27 V of reverse Vbe, so that side
+       now has 16 units (four diodevdd_2kv with m=4), and the other side the
+       well diode of one diodevdd_2kv with PAD and VDD on vss_rf, which left
+       room in the common mode's stability for them.
+     - Rows ``zap_ground_reverse_vbe`` (1.47 V at worst against vbe_max
+       1.6 V), ``clamp_ground_hbm`` and the stability rows.

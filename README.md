@@ -64,7 +64,7 @@ The layout pictures are rendered from the built GDS by `make layout-plots` (`lay
 | `out_p`, `out_n` | RF output | about vcc - Vbe | Buffer outputs to the mixer, which couples them through its own capacitors |
 | `vcc` | supply, pad | 1.425 to 1.575 V | The only supply |
 | `vss` | ground, pad | 0 V | Core ground, clamp and decoupling |
-| `vss_rf` | ground, pad | 0 V | Return of the emitter coils, with a bond wire of its own, joined to `vss` on chip by four pairs of anti-parallel ESD diodes |
+| `vss_rf` | ground, pad | 0 V | Return of the emitter coils, with a bond wire of its own, joined to `vss` on chip by the ground pair of `lna_esd` (16 diode units one way, one well diode the other) |
 | `iref` | bias input | about one Vbe | 100 uA flows into the pin from the chip's reference |
 | `tc2`, `tc1`, `tc0` | static logic | 0 or vlogic | Tank code. A set bit switches its capacitor in, so 000 is the highest frequency. Reset value 100 |
 | `bc2`, `bc1`, `bc0` | static logic | 0 or vlogic | Bias code, 000 is the lowest current. Reset value 100 |

@@ -27,4 +27,4 @@ Each was run with the stability bench at tt, with port 2 on the chip's ground (s
 
 The emitter coils return to `vss_rf`, a ground pad with its own bond wire, so the drivers' common-mode return no longer shares a path with the supply decoupling. A 30 pF cap_cmim in series with an 8 ohm rppd across vcc and vss damps the vcc bond wire. The cascode bases stay decoupled to the core's vss. The differential mode carries no current in either path, so gain, match and noise did not move. Port 2 of the stability bench now sits on the chip's ground, as the mixer does, because a port on the board's ground put the output current back through the ground bond wire, which no mixer on the same chip would do.
 
-With the ESD diodes that later joined vss_rf to vss (four anti-parallel pairs, see the lna_esd note), the least common-mode K over the four corners is 2.79 (ff_cold) in the `signoff run` of 2026-12-23.
+With the ESD diodes that later joined vss_rf to vss (four anti-parallel pairs at first), the least common-mode K over the four corners was 2.79 (ff_cold) in the `signoff run` of 2026-12-23. The ground pair was later rebuilt for the whole-amplifier zap with 16 diode units and one well diode (lna_esd note), and the least common-mode K then fell to 1.77 (ff_cold) in `signoff sim` of the stability bench at the four corners.

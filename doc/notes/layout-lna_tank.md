@@ -42,7 +42,7 @@ The devices under the capacitors are as follows.
 
 ## Schematic change
 
-The fixed capacitors are four units of 21.13 um per side in place of three of 24.4 um, so that each half is two units wide and the landings come 49.6 um apart. By the kit's cap_cmim coefficients (1.5 fF/um² and 0.04 fF/um) the four units give 2692.4 fF against 2690.8 fF, 0.06 % more. `design/draw_cells.py` still writes all fixed units of a side ahead of its load resistor. The fourth unit's labels take a series of their own (`lf1` to `lf4`), so the bank keeps the label numbers that the planted fault `tests/faults/bank_bits_crossed.patch` expects. The patch applies 6 lines lower than before.
+The fixed capacitors are four units of 21.13 um per side in place of three of 24.4 um, so that each half is two units wide and the landings come 49.6 um apart. By the kit's cap_cmim coefficients (1.5 fF/um² and 0.04 fF/um) the four units give 2692.4 fF against 2690.8 fF, 0.06 % more. `design/draw_cells.py` still writes all fixed units of a side ahead of its load resistor. Since the sheets were drawn with wires (design note "Schematics"), the planted fault `tests/faults/bank_bits_crossed.patch` reroutes the two lower bank gates' wires instead of swapping labels.
 
 ## Tank loop estimate
 

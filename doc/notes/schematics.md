@@ -12,7 +12,7 @@ Repeated units are drawn without their own texts (`hide_texts=true`, which does 
 
 | Cell | Sheet written by | What the sheet shows |
 |------|------------------|----------------------|
-| lna_esd | hand | Pad diodes of rf_p and rf_n, RC trigger, inverter, rail clamp, four anti-parallel ground pairs between vss_rf and vss |
+| lna_esd | hand | Pad diodes of rf_p and rf_n, RC trigger, inverter, rail clamp, the ground pair between vss_rf and vss |
 | lna_buffer | hand | Two emitter followers from vcc, each with two sinks on the vsink base line |
 | lna_cascode | `design/draw_cells.py` | Per side, eight drivers and four cascodes on one mid node, DC block and bias feed into the bases |
 | lna_bias | `design/draw_cells.py` | Reference diode, sink reference, fixed leg and three switched trim legs, the two PMOS mirrors, the vbias and vsink diodes, the cascode divider |
