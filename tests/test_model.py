@@ -1,12 +1,14 @@
 """Tests of the Python model"""
 
 import os
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import parse_values
 from model import blocks, trim
 from model.amplifier import available_dbm, intercept_emf, power_series, reflection
 from model.network import BOLTZMANN, T0, Network, noise_figure_db, spline
@@ -325,3 +327,24 @@ def test_block_set_on_another_grid_fails(tmp_path):
                 {"v_tank": np.ones(16, complex), "i_tank": np.ones(16, complex)})
     with pytest.raises(blocks.BlockError):
         blocks.BlockData.read(tmp_path, "corner")
+
+
+# the model's trim against the transistors' in the sign-off run
+
+RUNS = Path(__file__).resolve().parents[1] / "build" / "signoff" / "lna" / "spec"
+KEPT = re.compile(r"trim: kept tank code (\d) and bias code (\d)")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold"])
+def test_model_keeps_the_transistors_codes(corner):
+    model_log = RUNS / "model" / corner / "command.log"
+    ac_log = RUNS / "ac" / corner / "run.log"
+    for path in (model_log, ac_log):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing (run signoff first)")
+    values = parse_values(model_log.read_text())
+    kept = KEPT.findall(ac_log.read_text())
+    assert len(kept) == 1, "the ac bench must keep exactly one pair of codes"
+    print(f"{corner}: model keeps {values['model_tank_code']:.0f} {values['model_bias_code']:.0f}, "
+          f"transistors {kept[0][0]} {kept[0][1]}")
+    assert (values["model_tank_code"], values["model_bias_code"]) == (int(kept[0][0]), int(kept[0][1]))
