@@ -73,7 +73,7 @@ The ground port is called `vss` because ngspice turns every node named gnd into 
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module, GNU make, patch, Python 3.11 with NumPy and pytest (and matplotlib for `make sizing`), and `signoff`, the project's sign-off command. `.ci/run` installs the packages on a fresh machine.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout with its Python module, GNU make, patch, Python 3.11 with NumPy and pytest (and matplotlib for `make sizing` and `make datasheet`, ImageMagick for `make schematic-plots`), and `signoff`, the project's sign-off command. `.ci/run` installs the packages that CI uses on a fresh machine.
 
 | Command | What it does |
 |---|---|
@@ -84,6 +84,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout w
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make sizing` | The four steps of the noise and power match at typical, with their plots in `doc/plots/` |
 | `make schematics` | Rewrites the cascode, bias, tank and decoupling schematics from `design/draw_cells.py` |
+| `make schematic-plots` | Renders the six leaf schematics into `doc/plots/schematic_*.png` with `design/plot_sheets.py` |
+| `make datasheet` | Runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, names the run in `build/datasheet/run.txt`, and draws the datasheet's curves with `doc/plots/make_plots.py`, after the layout, schematic and sizing plots |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 

@@ -126,3 +126,18 @@ The first-pair runs printed the ground zap's reverse Vbe on zap 13's progress li
 At ss_hot vcc reaches 3.26 V, under the row's 5 V but near the 3.3 V that the process specification gives for the hv gates in operation.
 
 The bench takes about 2 minutes at a corner on one thread: 117 s at tt, 127 s at ss_cold, 99 s at ss_hot and 117 s at ff_cold.
+
+## Pad diodes of the 4 kV class
+
+The pad diodes' series resistance sets how far a zap drives the pad, and so the reverse voltage across the other pad diode, the drivers' collector-base voltage and the charge that the DC block carries into the driver base. The 2 kV diodes were replaced by the kit's diodevdd_4kv and diodevss_4kv, which have twice the area and half the resistance (4.1 and 2.9 ohm). The pad capacitance rises from about 50 fF to 100.3 fF (esd_clamp bench at tt). These figures come from `signoff sim` of this bench with the cascode cell as it was before its base-emitter clamp.
+
+| Figure | 2 kV diodes, tt | 4 kV diodes, tt | 4 kV diodes, ss_cold |
+|---|---|---|---|
+| driver_reverse_vbe_v | 7.46 | 4.84 | 4.98 |
+| hbt_reverse_vbe_v | 2.33 | 1.54 | 1.79 |
+| hbt_vce_v | 3.27 | 3.26 | 3.41 |
+| hbt_vcb_v | 6.99 | 4.49 | 4.55 |
+| pad_diode_reverse_v | 12.90 | 9.17 | 9.33 |
+| vcc_peak_v | 2.82 | 2.83 | 2.94 |
+
+The match absorbs the extra capacitance. With the 4 kV diodes the ac bench gave 15.26, 16.08, 14.00 and 15.99 dB of gain and -12.2, -13.6, -11.3 and -10.8 dB of S11 at tt, ss_cold, ss_hot and ff_cold, and the noise bench 2.60 dB at ss_hot. The whole amplifier's peak moved about 5 MHz down, and the tank sweep's reach at ff_cold fell from 27.5 to 22.5 MHz, below the 25 MHz of `tank_reach`, so the bank was centred again after the change.
