@@ -342,6 +342,17 @@ def cascode():
         sheet.name(f"base_{side}", -120, base_level)
         feeds[side] = (pins["p"][1], cascodes.levels["base"])
 
+        # clamp diode across the drivers' base-emitter junction, drawn upside down
+        pins = sheet.place("npn13G2", -160, drivers.levels["base"] + 50,
+                           f"name=Qclamp_{side} model=npn13G2 spiceprefix=X Nx={CLAMP_NX}", rotation=2, flip=True,
+                           texts=False)
+        emitter_level = drivers.levels["emitter"]
+        sheet.wire(f"base_{side}", pins["e"], (pins["e"][0], base_level))
+        sheet.wire(f"e_{side}", pins["b"], (pins["b"][0], emitter_level), (drivers.span("emitter")[0], emitter_level))
+        sheet.wire(f"e_{side}", pins["c"], (pins["c"][0], emitter_level))
+        sheet.wire("vss", pins["s"], (pins["s"][0] + 30, pins["s"][1]))
+        sheet.label("vss", pins["s"][0] + 30, pins["s"][1])
+
         sheet.text(f"Qcascode_{side}0 to Qcascode_{side}3: npn13G2 Nx=10", 720, top + 70, CAPTION)
         sheet.text("40 emitters: half the driver's, to keep Ccs off the tank", 720, top + 105)
         sheet.text(f"Qdrive_{side}0 to Qdrive_{side}7: npn13G2 Nx=10", 720, top + 215, CAPTION)
@@ -349,6 +360,10 @@ def cascode():
         sheet.text(f"Cblock_{side}: cap_cmim 36 um square, about 2 pF,", -400, top + 360)
         sheet.text("-15 ohm at 5.2 GHz, absorbed by Lb", -400, top + 390)
         sheet.text(f"Rfeed_{side}: 5 kohm feed, 40 times the bias diode's base resistor", -400, top + 420)
+        sheet.text(f"Qclamp_{side}: npn13G2 Nx={CLAMP_NX}, emitter on base_{side}, base and collector on e_{side}",
+                   -400, top + 460, CAPTION)
+        sheet.text("conducts when a zap pulls the base below the emitter and holds the", -400, top + 495)
+        sheet.text("drivers' reverse Vbe under vbe_max (1.6 V), reverse biased in operation", -400, top + 525)
 
     # bias trunks from the left pins to both halves
     sheet.wire("vcasc", (left, feeds["p"][1]), (casc_trunk, feeds["p"][1]), (casc_trunk, feeds["n"][1]))
@@ -544,6 +559,9 @@ def bias():
     sheet.wire("vss", (left, rail_vss), (divider_x + 2 * PITCH, rail_vss))
     return sheet
 
+
+# cascode sizes
+CLAMP_NX = 4
 
 # bias sizes
 REFERENCE_UNITS = 20

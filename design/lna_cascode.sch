@@ -104,6 +104,13 @@ C {sg13g2_pr/rppd.sym} -220 140 0 0 {name=Rfeed_p model=rppd spiceprefix=X w=0.5
 N -220 170 -220 200 {lab=base_p}
 N -220 110 -440 110 {lab=vbias}
 C {lab_wire.sym} -120 200 0 0 {name=n4 lab=base_p}
+C {sg13g2_pr/npn13G2.sym} -160 250 2 1 {name=Qclamp_p model=npn13G2 spiceprefix=X Nx=4 hide_texts=true}
+N -140 220 -140 200 {lab=base_p}
+N -180 250 -180 320 {lab=e_p}
+N -180 320 20 320 {lab=e_p}
+N -140 280 -140 320 {lab=e_p}
+N -140 250 -110 250 {lab=vss}
+C {lab_pin.sym} -110 250 0 1 {name=l3 lab=vss}
 T {Qcascode_p0 to Qcascode_p3: npn13G2 Nx=10} 720 70 0 0 0.3 0.3 {}
 T {40 emitters: half the driver's, to keep Ccs off the tank} 720 105 0 0 0.25 0.25 {}
 T {Qdrive_p0 to Qdrive_p7: npn13G2 Nx=10} 720 215 0 0 0.3 0.3 {}
@@ -111,6 +118,9 @@ T {80 emitters at 75 uA each: NFmin floor and Re(Zopt) 50 ohm} 720 250 0 0 0.25 
 T {Cblock_p: cap_cmim 36 um square, about 2 pF,} -400 360 0 0 0.25 0.25 {}
 T {-15 ohm at 5.2 GHz, absorbed by Lb} -400 390 0 0 0.25 0.25 {}
 T {Rfeed_p: 5 kohm feed, 40 times the bias diode's base resistor} -400 420 0 0 0.25 0.25 {}
+T {Qclamp_p: npn13G2 Nx=4, emitter on base_p, base and collector on e_p} -400 460 0 0 0.3 0.3 {}
+T {conducts when a zap pulls the base below the emitter and holds the} -400 495 0 0 0.25 0.25 {}
+T {drivers' reverse Vbe under vbe_max (1.6 V), reverse biased in operation} -400 525 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 40 700 0 0 {name=Qcascode_n0 model=npn13G2 spiceprefix=X Nx=10 hide_texts=true}
 N 60 670 60 620 {lab=tank_n}
 N 20 700 20 650 {lab=vcasc}
@@ -138,7 +148,7 @@ N 560 700 560 750 {lab=vss}
 N 60 620 1300 620 {lab=tank_n}
 N -480 650 500 650 {lab=vcasc}
 N 80 750 640 750 {lab=vss}
-C {lab_pin.sym} 640 750 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 640 750 0 1 {name=l4 lab=vss}
 C {lab_wire.sym} 1100 620 0 0 {name=n5 lab=tank_n}
 C {sg13g2_pr/npn13G2.sym} 0 850 0 0 {name=Qdrive_n0 model=npn13G2 spiceprefix=X Nx=10 hide_texts=true}
 N 20 820 20 770 {lab=mid_n}
@@ -192,7 +202,7 @@ N 20 770 580 770 {lab=mid_n}
 C {lab_wire.sym} 100 770 0 0 {name=n6 lab=mid_n}
 N -320 800 540 800 {lab=base_n}
 N 40 900 640 900 {lab=vss}
-C {lab_pin.sym} 640 900 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 640 900 0 1 {name=l5 lab=vss}
 N 20 920 1300 920 {lab=e_n}
 C {lab_wire.sym} 1100 920 0 0 {name=n7 lab=e_n}
 C {sg13g2_pr/cap_cmim.sym} -350 800 3 0 {name=Cblock_n model=cap_cmim spiceprefix=X w=36e-6 l=36e-6 m=1 hide_texts=true}
@@ -201,6 +211,13 @@ C {sg13g2_pr/rppd.sym} -220 740 0 0 {name=Rfeed_n model=rppd spiceprefix=X w=0.5
 N -220 770 -220 800 {lab=base_n}
 N -220 710 -440 710 {lab=vbias}
 C {lab_wire.sym} -120 800 0 0 {name=n8 lab=base_n}
+C {sg13g2_pr/npn13G2.sym} -160 850 2 1 {name=Qclamp_n model=npn13G2 spiceprefix=X Nx=4 hide_texts=true}
+N -140 820 -140 800 {lab=base_n}
+N -180 850 -180 920 {lab=e_n}
+N -180 920 20 920 {lab=e_n}
+N -140 880 -140 920 {lab=e_n}
+N -140 850 -110 850 {lab=vss}
+C {lab_pin.sym} -110 850 0 1 {name=l6 lab=vss}
 T {Qcascode_n0 to Qcascode_n3: npn13G2 Nx=10} 720 670 0 0 0.3 0.3 {}
 T {40 emitters: half the driver's, to keep Ccs off the tank} 720 705 0 0 0.25 0.25 {}
 T {Qdrive_n0 to Qdrive_n7: npn13G2 Nx=10} 720 815 0 0 0.3 0.3 {}
@@ -208,6 +225,9 @@ T {80 emitters at 75 uA each: NFmin floor and Re(Zopt) 50 ohm} 720 850 0 0 0.25 
 T {Cblock_n: cap_cmim 36 um square, about 2 pF,} -400 960 0 0 0.25 0.25 {}
 T {-15 ohm at 5.2 GHz, absorbed by Lb} -400 990 0 0 0.25 0.25 {}
 T {Rfeed_n: 5 kohm feed, 40 times the bias diode's base resistor} -400 1020 0 0 0.25 0.25 {}
+T {Qclamp_n: npn13G2 Nx=4, emitter on base_n, base and collector on e_n} -400 1060 0 0 0.3 0.3 {}
+T {conducts when a zap pulls the base below the emitter and holds the} -400 1095 0 0 0.25 0.25 {}
+T {drivers' reverse Vbe under vbe_max (1.6 V), reverse biased in operation} -400 1125 0 0 0.25 0.25 {}
 N -560 50 -480 50 {lab=vcasc}
 N -480 50 -480 650 {lab=vcasc}
 N -560 110 -440 110 {lab=vbias}

@@ -20,6 +20,13 @@ set vcasc_west 113.2
 set vcasc_east 114.2
 set east_edge 116.5
 
+# Clamp above the far rail, its first emitter over the gap between the
+# driver columns, where the base bus ends.
+# Its emitter count must match the clamp line of lna_cascode.devices.
+set clamp_nx 4
+set clamp_x 66.375
+set clamp_y 42.9
+
 set cuts {}
 
 # paint a rectangle of the current half, mirrored about the axis for the n half
@@ -73,13 +80,19 @@ proc local {device layer x1 y1 x2 y2} {
         [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]
 }
 
-# strap the collector of an npn13G2 Nx=10 up to Metal3
-proc collector {device top} {
-    local $device metal1 -0.925 1.02 17.575 2.2
-    local $device metal2 -0.925 1.10 17.575 2.2
-    local $device metal3 -0.925 1.10 17.575 $top
-    local $device via1 -0.80 1.16 17.45 2.14
-    local $device via2 -0.80 1.16 17.45 2.14
+# x of the last emitter of an npn13G2, whose emitters lie 1.85 um apart
+proc last {nx} {
+    return [expr {1.85 * ($nx - 1)}]
+}
+
+# strap the collector of an npn13G2 up to Metal3
+proc collector {device top {nx 10}} {
+    set end [last $nx]
+    local $device metal1 -0.925 1.02 [expr {$end + 0.925}] 2.2
+    local $device metal2 -0.925 1.10 [expr {$end + 0.925}] 2.2
+    local $device metal3 -0.925 1.10 [expr {$end + 0.925}] $top
+    local $device via1 -0.80 1.16 [expr {$end + 0.80}] 2.14
+    local $device via2 -0.80 1.16 [expr {$end + 0.80}] 2.14
 }
 
 # bring the emitter strap up to Metal3; the cell has its own Via1 cuts
@@ -122,9 +135,23 @@ proc cascode {x y flip} {
     local $device via1 [expr {$vcasc_west - $x + 0.1}] -2.10 [expr {$vcasc_east - $x - 0.1}] -1.12
 }
 
+# place the base-emitter clamp and join its base to its collector on Metal1
+# The emitter strap stays on the cell's own Metal2 and meets the base bus
+# there, and the collector comes up to an emitter plane strip on Metal4.
+proc clamp {x y nx} {
+    place lna_cascode_clamp 0 $x $y
+    set device [list $x $y 1 1]
+    set end [last $nx]
+    collector $device 3.1 $nx
+    base $device [expr {$end + 1.6}]
+    local $device metal1 [expr {$end + 0.925}] -2.2 [expr {$end + 1.6}] 2.2
+    local $device metal4 -0.925 2.25 [expr {$end + 0.925}] 3.1
+    local $device via3 -0.80 2.35 [expr {$end + 0.8}] 3.0
+}
+
 proc half {} {
     global rows flipped driver_a driver_b cascode bus_west bus_east
-    global vcasc_west vcasc_east east_edge
+    global vcasc_west vcasc_east east_edge clamp_nx clamp_x clamp_y
 
     # place the DC block and the bias feed
     place lna_cascode_block 0 3.0 2.5
@@ -211,6 +238,15 @@ proc half {} {
     # tie the top substrate rail to the axis rail
     place lna_cascode_rail 0 43.0 38.0
     area metal1 114.9 0 115.7 38.6
+
+    # place the clamp beyond the rail, with its emitter on a Metal2 leg of the
+    # base bus and its collector on a Metal4 strip from the emitter plane
+    # The clamp carries about 35 mA at the edge of a negative zap, and no
+    # wire resistance is extracted, so both legs are kept wide and short.
+    clamp $clamp_x $clamp_y $clamp_nx
+    area metal2 [expr {$clamp_x - 0.925}] 32.0 [expr {$bus_east - 1.6}] [expr {$clamp_y - 0.5}]
+    set end [expr {$clamp_x + [last $clamp_nx]}]
+    area metal4 [expr {$end - 2.0}] 34.0 [expr {$end + 0.925}] [expr {$clamp_y + 3.1}]
 }
 
 # draw the p half, then its mirror image

@@ -100,13 +100,70 @@ Both were run by hand from the generated deck with the cell's netlist edited, at
 | Pad diodes D1 to D4 with m = 4, ground pair at m = 6 both ways | Reverse Vbe of zap 6 from 7.25 to 3.33 V and of zap 2 from 5.39 to 1.85 V (those two zaps only) | Still above 1.6 V, and the pad capacitance would rise from about 50 fF to roughly 200 fF. 90 fF more input capacitance from the drawn cascode cell had already taken S11 at ss_hot to -7.94 dB until the coils were swept again (design note "Match after layout"), and the base coil sits in the `lna` level. Neither the pad capacitance nor S11 was simulated for this attempt |
 | Clamp M3 6000 um and M1 400 um, ground pair at m = 6 | vcc from 2.83 to 2.39 V, worst Vce from 3.27 to 2.89 V, zap 1 Vce from 2.23 to 1.84 V | No row closes, so the clamp stayed as drawn in the schematic |
 
+## Base-emitter clamp
+
+Each half of lna_cascode holds one npn13G2 Nx=4 (Qclamp_p, Qclamp_n) connected as a diode across the drivers' base-emitter junction and in reverse to it. Its emitter is on `base_p` and its base and collector are on `e_p`, with the substrate on vss. When a zap pulls the base more than about 0.8 V below the emitter, the clamp's own base-emitter junction conducts and carries the DC block's displacement current. In operation it is reverse biased by the drivers' Vbe of about 0.77 V, inside its own vbe_max, and draws no current. The design note of the cascode layout describes where it is placed.
+
+### Size
+
+The clamp carries 34.6 mA at its peak in zap 6 at ss_cold, 0.14 ns into the zap, when the pad falls fastest. That value comes from zap 6 alone, run by hand from the generated deck with the clamp's emitter current saved. At that current most of the clamp's drop lies across its series resistance, which falls with the number of emitters. The smallest Nx that leaves at least 10 % of the 1.6 V limit at every corner is 4.
+
+| Clamp | driver_reverse_vbe_v at tt (V) | At ss_cold (V) | Kept |
+|---|---|---|---|
+| none | 7.46 (6) | 7.67 (12) | no |
+| npn13G2 Nx=2 | 1.46 (12) | 1.66 (6) | no: row missed at ss_cold |
+| npn13G2 Nx=3 | not run | 1.46 (12) | no: 0.14 V of margin, less than 10 % |
+| npn13G2 Nx=4 | 1.19 (12) | 1.33 (12) | yes |
+
+The extraction holds no wire resistance. The clamp's wiring (the Metal2 leg from the base bus, the collector vias and the Metal4 strip from the emitter plane) comes to about 1.5 ohm from the drawn geometry, which would add about 50 mV at 35 mA, so the worst case at ss_cold is about 1.38 V.
+
+### Figures before and after
+
+From `signoff sim` of the bench. Before is the table of figures at each corner below. The zap that gave each figure is in parentheses.
+
+| Figure | Row limit | tt before | tt after | ss_cold before | ss_cold after | ss_hot after | ff_cold after |
+|---|---|---|---|---|---|---|---|
+| driver_reverse_vbe_v (V) | 1.6 | 7.46 (6) | 1.19 (12) | 7.67 (12) | 1.33 (12) | 1.22 (12) | 1.15 (12) |
+| ground_reverse_vbe_v (V) | 1.6 | 1.43 (13) | 0.77 (13) | 1.45 (13) | 0.82 (13) | 0.73 (13) | 0.82 (13) |
+| hbt_reverse_vbe_v (V) | 1.6 | 2.33 (10) | 0.98 (3) | 2.64 (4) | 1.24 (4) | 0.94 (4) | 1.04 (9) |
+| hbt_vce_v (V) | 1.6 | 3.27 (4) | 3.17 (4) | 3.43 (4) | 3.30 (4) | 3.50 (4) | 2.95 (4) |
+| hbt_vcb_v (V) | 5.1 | 6.99 (10) | 2.63 (10) | 7.08 (4) | 2.73 (10) | 2.92 (10) | 2.67 (10) |
+| vcc_peak_v (V) | 5 | 2.82 (4) | 2.83 (4) | 2.94 (10) | 2.94 (4) | 3.27 (4) | 2.52 (10) |
+| pad_p_diode_peak_a (A) | 1.33 | 1.29 (2) | 1.29 (2) | 1.29 (2) | 1.29 (2) | 1.29 (2) | 1.29 (2) |
+| pad_n_diode_peak_a (A) | 1.33 | 1.29 (8) | 1.29 (8) | 1.29 (8) | 1.29 (8) | 1.29 (8) | 1.29 (8) |
+| ground_pair_peak_a (A) | 1.33 | 1.30 (13) | 1.30 (13) | 1.30 (14) | 1.30 (14) | 1.30 (13) | 1.30 (13) |
+| pad_diode_reverse_v (V) | 11.28 | 12.90 (1) | 12.90 (7) | 12.90 (1) | 12.90 (1) | 13.10 (7) | 12.74 (1) |
+
+The clamp also ends the collector-base stress, because the base no longer falls far below the emitter. Zaps 2 and 8 now give 1.00 V of driver reverse Vbe at tt (5.41 V before), and the worst Vcb falls from 6.99 to 2.63 V. The rows `zap_driver_reverse_vbe`, `zap_hbt_reverse_vbe` and `zap_hbt_vcb` are met at every corner. Vce and the pad diode's reverse voltage are almost unchanged (see Open rows).
+
+The clamp's capacitance adds to the driver input. The ac and noise benches at ss_hot, run with and without it:
+
+| Figure at ss_hot | Row limit | Without clamp | With clamp |
+|---|---|---|---|
+| gain_db after trim | at least 13 | 13.96 | 13.82 |
+| s11_db | at most -8 | -10.72 | -10.47 |
+| Least gain over ten mismatch samples (dB) | at least 13 | 13.79 | 13.81 |
+| nf_db | at most 4 | 2.60 | 2.65 |
+
+The trim kept tank code 000 and bias code 100 in both runs.
+
+### Problems met
+
+**Nx=2 missed the row at ss_cold.** The clamp's current is about 35 mA, not the 10 to 20 mA that the DC block's charge alone suggests, and at that current the drop of two emitters reached 1.66 V at ss_cold. Four emitters give 1.33 V.
+
+**No room beside the drivers.** The driver block, the base trunk and the DC block's via stack leave no gap that holds a device. The clamp is placed beyond the far substrate rail, which makes the cell 15.2 um taller.
+
+**The first collector landing was short.** Its Via3 row covered only 1.35 um of the collector strap, a few cuts of 9 ohm each, and the extraction does not see that resistance. The landing now runs the whole collector strap with 34 cuts, and the Metal2 and Metal4 legs are 2.55 um and 2.93 um wide.
+
+**A hand run of the generated deck loaded no OSDI models.** The deck under `build/.../spec` relies on the kit's `.spiceinit`. The current probe was run from a copy of the deck with that file beside it and `PDK` set to `ihp-sg13g2`.
+
 ## Open rows
 
-The negative RF zaps bring the base of a driver down with its pad through the DC block, and no device of lna_esd reaches the base or emitter nets. Four times the pad diodes (1.4 ohm for D2) still left 1.85 V in zap 2 and 3.33 V in zap 6, so pad diodes alone would need many times the present pad capacitance. The positive zaps break down the opposite pad diode for the same reason, the series resistance of D1. The mend therefore lies in the drawn cascode cell or the match: a clamp across each driver's base and emitter (or from the base to vss_rf) inside lna_cascode, or larger pad diodes together with a new base coil in the `lna` level. Neither was built or simulated. Until then `zap_driver_reverse_vbe`, `zap_hbt_reverse_vbe`, `zap_hbt_vce`, `zap_hbt_vcb` and `zap_pad_diode_reverse` are missed at every corner.
+The clamp closes the reverse base-emitter and collector-base rows of the negative RF zaps. `zap_hbt_vce` and `zap_pad_diode_reverse` are still missed at every corner. The worst Vce comes while the supply clamp holds vcc at 2.8 to 3.3 V over vss, in the positive zaps and in the negative zaps against vcc. The reverse voltage across D2 or D4 comes from the series resistance of D1 or D3 in a positive zap. Neither path runs through a driver base, so the clamp does not reach them.
 
 ## Figures at each corner
 
-From `signoff sim` of the bench on 2026-12-24. The four corner columns are the present lna_esd, and the last two the first ground pair, which was run at tt and ss_cold only. The zap that gave each figure is in parentheses.
+From `signoff sim` of the bench on 2026-12-24, before the base-emitter clamp was added. The four corner columns are the present lna_esd, and the last two the first ground pair, which was run at tt and ss_cold only. The zap that gave each figure is in parentheses.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_cold | tt, first pair | ss_cold, first pair |
 |---|---|---|---|---|---|---|---|

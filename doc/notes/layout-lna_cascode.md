@@ -2,7 +2,7 @@
 
 ## Design
 
-The cell is 114.1 um by 78.2 um. The two halves are mirror images about a horizontal differential axis, with the p half above it. Signal runs from west to east. Each DC-block capacitor sits at the west edge with its TopMetal1 top plate as the RF input, and the tank port leaves from a Metal5 spine at the east edge. The script `layout/lna_cascode.tcl` draws the p half and then calls the same procedure with the sign of y reversed, so the n half is an exact mirror image.
+The cell is 114.1 um by 93.4 um (10652 um²). The two halves are mirror images about a horizontal differential axis, with the p half above it. Signal runs from west to east. Each DC-block capacitor sits at the west edge with its TopMetal1 top plate as the RF input, and the tank port leaves from a Metal5 spine at the east edge. The script `layout/lna_cascode.tcl` draws the p half and then calls the same procedure with the sign of y reversed, so the n half is an exact mirror image.
 
 The eight drivers of a half form a block of two columns by four rows. The second column is mirrored about the gap between the columns, and the two rows nearest the axis are drawn upside down, so the block is symmetric about its own centre in both directions. Each row's pair of drivers feeds the cascode at the east end of the same row. The cascode is placed the other way up from its drivers, so the mid node arrives on its base side and the tank leaves on its collector side. The mid node runs on Metal3 along each row, and a Metal3 bar in the gap before the cascodes joins the four rows into the one mid node that the schematic has.
 
@@ -10,7 +10,9 @@ The emitters come up through Via2 and Via3 over the whole emitter strap of every
 
 The base path is symmetric and short. The bottom plate of the DC block (Metal5) comes down to Metal2 through a striped via stack along its east edge. A trunk on Metal1, Metal2 and Metal3, 21.7 um long, runs from there between the middle rows to the centre of a vertical base bus on Metal1 and Metal2 in the gap between the columns. Every driver's base strap is widened to 1.18 um on Metal1 and enters that bus from the end facing the gap. The emitter plane has a gap over the trunk, which keeps the base-to-emitter capacitance down.
 
-The feed resistors lie along the axis, one per half, with their vbias ends joined by a Metal2 line across the axis. The cascode bases of each half run on a Metal2 bus at the east end of the cascodes to the axis. A ptap1 rail runs along the axis and one along the far edge of each half, over the whole width of the devices, and the rails are tied together on Metal1 at the east edge. Every point of every device's active area lies within 18.6 um of a rail.
+The feed resistors lie along the axis, one per half, with their vbias ends joined by a Metal2 line across the axis. The cascode bases of each half run on a Metal2 bus at the east end of the cascodes to the axis. A ptap1 rail runs along the axis and one along the far side of the driver and cascode rows, over the whole width of the devices, and the rails are tied together on Metal1 at the east edge. Every point of every device's active area lies within 18.6 um of a rail.
+
+The base-emitter clamp of each half, an npn13G2 Nx=4, sits beyond the far rail, with its first emitter over the gap between the driver columns where the base bus ends. It is the only device there, so it stands out from the edge of the block by 7.6 um, and the cell is 15.2 um taller than without it. The clamp's emitter strap stays on the cell's own Metal2 and Via1 and meets a Metal2 leg, 2.55 um wide and 10.4 um long, that continues the base bus across the top driver row and the rail. Its base strap is widened on Metal1 and joined to the collector strap by a Metal1 bar at the east end of the device. The collector comes up through Via1 and Via2 along the whole strap to Metal3, and through a row of Via3 set off from them to a Metal4 landing. A Metal4 strip, 2.93 um wide, runs from there across the rail to the top edge of the emitter plane. No cut is painted over the emitters.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -21,7 +23,7 @@ The feed resistors lie along the axis, one per half, with their vbias ends joine
 | vcasc | Metal2 | on the axis, at the east end of the cascodes |
 | vss | Metal1 | on the axis substrate rail |
 
-The schematic was drawn as it stands: one 36 um cap_cmim, one rppd of 0.5 um by 9.57 um, eight drivers and four cascodes of npn13G2 Nx=10 per half.
+The schematic was drawn as it stands: one 36 um cap_cmim, one rppd of 0.5 um by 9.57 um, eight drivers and four cascodes of npn13G2 Nx=10, and one clamp of npn13G2 Nx=4 per half.
 
 ## Series resistance and inductance
 
@@ -31,6 +33,7 @@ Capacitance-only extraction sees neither, so the values below are estimates from
 |---|---|---|
 | Emitter bus, e port to the drivers' emitters, feed at the centre | 0.053 ohm, plus 0.014 ohm in the cells' own Via1 | 1.2 pH |
 | Collector path, cascode collectors to the tank port | 0.135 ohm | 2.2 pH |
+| Clamp path, base bus to the emitter plane through the clamp | about 1.5 ohm | not estimated |
 
 The sheet and via resistances are the typical values of the PDK's interconnect technology file, which Magic's extraction rules repeat: Metal1 0.110 ohm per square, Metal2 to Metal5 0.088 ohm per square, TopMetal1 0.018 ohm per square, and 9 ohm for each Via1 to Via4 cut. Metal4 and Metal5 in parallel give 0.044 ohm per square.
 
@@ -46,21 +49,25 @@ The inductances are partial self-inductances of flat bars, L = 0.2 l [ln(2 l / (
 
 The collector resistance comes from 90 Via1, 90 Via2 and 90 Via3 per cascode, four in parallel (25 mohm each), and 60 mohm from a grid solution of the Metal4 and Metal5 comb. The collector path lies between the cascodes and the tank node, not inside the loop of the tank coil and capacitors, so its effect on the tank's frequency and Q is small.
 
+The clamp path is 0.36 ohm in the Metal2 leg, 0.36 ohm in the Metal4 strip and 0.26 ohm in each of the collector's three via rows (34 cuts each), about 1.5 ohm in all. It carries current only during a zap.
+
 The base path from the DC block to the drivers is roughly 0.4 ohm per side. Of that, 0.12 ohm is the trunk, 0.03 ohm the bus, 0.07 ohm the base straps fed from one end, and the rest the capacitor plate and the via stack.
 
 ## Extracted capacitance
 
-`signoff run` extracts 543.5 fF of wiring capacitance in total, all of it inside the cell. The largest parts per side are listed below. The wire loads that the core level carries at the inputs and emitters stand for the nets between the cells, which this extraction does not hold.
+`signoff run` extracts 561.4 fF of wiring capacitance in total, all of it inside the cell (543.5 fF without the clamp). The largest parts per side are listed below. The wire loads that the core level carries at the inputs and emitters stand for the nets between the cells, which this extraction does not hold.
 
-| Nets | C per side |
-|---|---|
-| e to mid | 74.6 fF |
-| base to vss | 38.1 fF |
-| mid to tank | 33.3 fF |
-| mid to vss | 31.2 fF |
-| base to e | 28.9 fF |
-| tank to vss | 16.4 fF |
-| e to vss | 12.5 fF |
+| Nets | C per side | Without the clamp |
+|---|---|---|
+| e to mid | 75.3 fF | 74.6 fF |
+| base to vss | 39.6 fF | 38.1 fF |
+| mid to tank | 33.3 fF | 33.3 fF |
+| mid to vss | 30.9 fF | 31.2 fF |
+| base to e | 32.4 fF | 28.9 fF |
+| tank to vss | 16.4 fF | 16.4 fF |
+| e to vss | 15.3 fF | 12.5 fF |
+
+The clamp's wiring adds 3.5 fF from base to emitter and 1.5 fF from base to vss per side, and its junction capacitances come with the device model.
 
 The base capacitances matter most. In the testbench at tt, with the emitters grounded, the input capacitance at the bases is 586 fF per side on the schematic and 676 fF on the extracted netlist. The base-to-emitter share lowers the drivers' effective fT and with it Re(Zin), and the base-to-vss share is absorbed in the input match. The tank node carries about 52 fF of wiring, which the bank must be centred for.
 
@@ -68,14 +75,14 @@ The base capacitances matter most. In the testbench at tt, with the emitters gro
 
 `benches/cascode_gm.sp` biases the drivers from an npn13G2 Nx=4 diode fed with 300 uA, with the bias block's 108 kohm base-current compensation, and sets vcasc at 0.967 of vdd from a divider decoupled by 10 pF. Each tank port has 30 ohm to vdd, the emitters are grounded, and the inputs are driven from 50 ohm per side through the cell's own DC blocks. `cascode_gm_ms` is the magnitude of the differential tank current over the differential voltage between the driver bases at 5.2 GHz. `cascode_ma` is the DC current per side.
 
-| Corner | gm, schematic | gm, extracted | Current per side | Driver Vce | Cascode Vce |
-|---|---|---|---|---|---|
-| tt | 198.92 mS | 198.77 mS | 5.94 mA | 0.65 V | 0.67 V |
-| ss_cold | 226.25 mS | 226.11 mS | 5.91 mA | 0.52 V | 0.72 V |
-| ss_hot | 155.48 mS | 155.30 mS | 5.58 mA | 0.62 V | 0.64 V |
-| ff_cold | 242.87 mS | 242.72 mS | 6.02 mA | 0.68 V | 0.71 V |
+| Corner | gm, schematic | gm, extracted | gm, extracted with the clamp | Current per side | Driver Vce | Cascode Vce |
+|---|---|---|---|---|---|---|
+| tt | 198.92 mS | 198.77 mS | 198.77 mS | 5.94 mA | 0.65 V | 0.67 V |
+| ss_cold | 226.25 mS | 226.11 mS | 226.12 mS | 5.91 mA | 0.52 V | 0.72 V |
+| ss_hot | 155.48 mS | 155.30 mS | 155.30 mS | 5.58 mA | 0.62 V | 0.64 V |
+| ff_cold | 242.87 mS | 242.72 mS | 242.72 mS | 6.02 mA | 0.68 V | 0.71 V |
 
-The row `cascode_gm` asks for at least 124 mS, which is 80 % of the least schematic value (155.48 mS at ss_hot). The Vce values come from this testbench's 30 ohm loads and fixed divider. The headroom rows of the whole amplifier stay with its own bench. `signoff run signoff/lna_cascode.toml` ends SIGNOFF PASS, with no DRC violation, 28 devices and 9 ports matched in LVS, and the row met at all four corners on the extracted netlist.
+The row `cascode_gm` asks for at least 124 mS, which is 80 % of the least schematic value (155.48 mS at ss_hot). The Vce values come from this testbench's 30 ohm loads and fixed divider. The headroom rows of the whole amplifier stay with its own bench. `signoff run signoff/lna_cascode.toml` ends SIGNOFF PASS, with no DRC violation, 30 devices and 9 ports matched in LVS, and the row met at all four corners on the extracted netlist. The testbench drives the bases from 50 ohm, so the clamp's few femtofarads leave gm unchanged within 0.01 mS. Its effect on the match and the gain of the whole amplifier is given in the design note "HBM zaps on the whole amplifier", section "Base-emitter clamp".
 
 ## Problems met
 
@@ -91,6 +98,8 @@ The row `cascode_gm` asks for at least 124 mS, which is 80 % of the least schema
 
 **The feed resistor's body is a floating node.** Magic extracts the body of the kit's rppd as a node of its own, joined to nothing, and signoff ties it to ground through 1e15 ohm. It carries 1.3 fF to vss and changes no result.
 
+**No room for the clamp inside the driver block.** The driver columns, the base trunk and the DC block's via stack leave no gap that holds an npn13G2, and a clamp between the top driver row and the far rail would have put the middle rows more than 20 um from a rail. The clamp therefore sits beyond the rail, and the Metal2 and Metal4 legs cross the rail and the top row's mid-node Metal3 to reach it.
+
 ## Not run
 
-The project's own measures of LU.b and of the wide-metal spacing rule are not built yet. The 18.6 um distance to the substrate rails is read from the drawn geometry. The kit's DRC deck, as signoff runs it, checks neither density nor antennas. No resistance or inductance is extracted, and the estimates above are hand calculations and a grid solution of the resistive sheet only. Mismatch was not simulated. The whole amplifier has not been simulated with this extracted cell, because the cell's layout key is not yet in the models configuration.
+The 18.6 um distance to the substrate rails is read from the drawn geometry. The project's rules bench of the models configuration, run with the clamp in place, finds the farthest N+ area of this cell 2.1 um from a tie (it counts the devices' own p+ rings as ties) and no wide-metal spacing violation. The kit's DRC deck, as signoff runs it, checks neither density nor antennas. No resistance or inductance is extracted, and the estimates above are hand calculations and a grid solution of the resistive sheet only. Mismatch was not simulated in the cell's own testbench. The whole amplifier is simulated with this extracted cell in the models configuration, but with the clamp only the HBM bench (every corner) and the ac and noise benches (ss_hot) were run. Stability, headroom, transient, startup and the other corners of ac and noise were not run with the clamp.
