@@ -147,6 +147,8 @@ The clamp's capacitance adds to the driver input. The ac and noise benches at ss
 
 The trim kept tank code 000 and bias code 100 in both runs.
 
+The stability bench, run with the clamp at every corner, gives a least common-mode K of 2.11 at tt, 2.33 at ss_cold, 1.81 at ss_hot and 1.83 at ff_cold, against the row's 1. The ground pair table above records 2.21, 2.42, 2.11 and 1.77 for the kept pair without the clamp. That run was not repeated here, so how much of the fall at ss_hot comes from the clamp is not known.
+
 ### Problems met
 
 **Nx=2 missed the row at ss_cold.** The clamp's current is about 35 mA, not the 10 to 20 mA that the DC block's charge alone suggests, and at that current the drop of two emitters reached 1.66 V at ss_cold. Four emitters give 1.33 V.

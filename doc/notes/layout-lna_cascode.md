@@ -102,4 +102,4 @@ The row `cascode_gm` asks for at least 124 mS, which is 80 % of the least schema
 
 ## Not run
 
-The 18.6 um distance to the substrate rails is read from the drawn geometry. The project's rules bench of the models configuration, run with the clamp in place, finds the farthest N+ area of this cell 2.1 um from a tie (it counts the devices' own p+ rings as ties) and no wide-metal spacing violation. The kit's DRC deck, as signoff runs it, checks neither density nor antennas. No resistance or inductance is extracted, and the estimates above are hand calculations and a grid solution of the resistive sheet only. Mismatch was not simulated in the cell's own testbench. The whole amplifier is simulated with this extracted cell in the models configuration, but with the clamp only the HBM bench (every corner) and the ac and noise benches (ss_hot) were run. Stability, headroom, transient, startup and the other corners of ac and noise were not run with the clamp.
+The 18.6 um distance to the substrate rails is read from the drawn geometry. The project's rules bench of the models configuration, run with the clamp in place, finds the farthest N+ area of this cell 2.1 um from a tie (it counts the devices' own p+ rings as ties) and no wide-metal spacing violation. The kit's DRC deck, as signoff runs it, checks neither density nor antennas. No resistance or inductance is extracted, and the estimates above are hand calculations and a grid solution of the resistive sheet only. Mismatch was not simulated in the cell's own testbench. The whole amplifier is simulated with this extracted cell in the models configuration, but with the clamp only the HBM and stability benches (every corner) and the ac and noise benches (ss_hot) were run. Headroom, transient, startup and the other corners of ac and noise were not run with the clamp.
