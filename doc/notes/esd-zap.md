@@ -161,7 +161,20 @@ The stability bench, run with the clamp at every corner, gives a least common-mo
 
 ## Open rows
 
-The clamp closes the reverse base-emitter and collector-base rows of the negative RF zaps. `zap_hbt_vce` and `zap_pad_diode_reverse` are still missed at every corner. The worst Vce comes while the supply clamp holds vcc at 2.8 to 3.3 V over vss, in the positive zaps and in the negative zaps against vcc. The reverse voltage across D2 or D4 comes from the series resistance of D1 or D3 in a positive zap. Neither path runs through a driver base, so the clamp does not reach them.
+The base-emitter clamp closes the reverse base-emitter and collector-base rows of the negative RF zaps, and the pad diodes of the 4 kV class close the pad diodes' reverse voltage. `zap_hbt_vce` is still missed at every corner, and it carries the record of its attempts as `out_of_reach` in the sign-off configuration.
+
+The worst Vce comes in the positive zaps into an RF pad against vss_rf and in the negative zaps against vcc. The pulse then runs through the rail clamp and, against vss_rf, through the ground pair as well, and the cascode and driver stack between vcc and vss_rf holds both drops. In the first nanosecond the stack's middle node does not share the voltage, so one HBT takes nearly all of it. Every HBT would stay under the card's vce_max of 1.6 V only if vcc stayed within about 1.6 V of vss_rf at 1.3 A. The ground pair alone drops about 1.4 V at that current with its 16 units, and more units pull the common mode's K below 1.
+
+| Attempt | Worst Vce (V) |
+|---|---|
+| Rail clamp of 6000 um with a 400 um gate driver, ground pair at m = 6, tt | 2.89 |
+| Pad diodes of the 4 kV class, tt | 3.26 |
+| Base-emitter clamp of the drivers, tt and ss_cold | 3.17 and 3.30 |
+| Rail clamp of 12000 um with an 800 um gate driver and the 4 kV pad diodes, tt (below) | 2.66 |
+
+### Rail clamp four times wider
+
+With the 4 kV pad diodes, M3 was made 12000 um wide and the gate driver M1 800 um, on an edited netlist in a copy of the project, without the base-emitter clamp. vcc then peaked at 2.11 V instead of 2.83 V, and the worst Vce moved to zap 5 (+2 kV into rfin_p against vss_rf) at 2.66 V. The clamp was not kept, because the row still fails and the wider clamp adds about four times the drain capacitance and leakage on vcc.
 
 ## Figures at each corner
 
