@@ -106,8 +106,8 @@ foreach zap 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   save v(xlna.xcore.xcascode.base_p) v(xlna.xcore.xcascode.base_n)
   save v(xlna.xcore.xcascode.mid_p) v(xlna.xcore.xcascode.mid_n)
   save v(xlna.xcore.vcasc) v(xlna.xcore.vsink)
-  save @d.xlna.xcore.xesd.xd1.diodevdd_4kv[id] @d.xlna.xcore.xesd.xd2.diodevss_4kv[id]
-  save @d.xlna.xcore.xesd.xd3.diodevdd_4kv[id] @d.xlna.xcore.xesd.xd4.diodevss_4kv[id]
+  save @d.xlna.xcore.xesd.xd1.diodevdd_2kv[id] @d.xlna.xcore.xesd.xd2.diodevss_2kv[id]
+  save @d.xlna.xcore.xesd.xd3.diodevdd_2kv[id] @d.xlna.xcore.xesd.xd4.diodevss_2kv[id]
   save i(lbond_rf) i(l.xlna.xle_p.l1) i(l.xlna.xle_n.l1)
 
   * Run four time constants of the HBM network with the step limited to 2 ns.
@@ -145,10 +145,10 @@ foreach zap 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   * Take the pad diodes D1 to D4 by name. Take the ground pair as the
   * current that enters vss_rf through its bond wire and does not leave
   * through the emitter coils, which holds however the pair is built.
-  let id1 = @d.xlna.xcore.xesd.xd1.diodevdd_4kv[id]
-  let id2 = @d.xlna.xcore.xesd.xd2.diodevss_4kv[id]
-  let id3 = @d.xlna.xcore.xesd.xd3.diodevdd_4kv[id]
-  let id4 = @d.xlna.xcore.xesd.xd4.diodevss_4kv[id]
+  let id1 = @d.xlna.xcore.xesd.xd1.diodevdd_2kv[id]
+  let id2 = @d.xlna.xcore.xesd.xd2.diodevss_2kv[id]
+  let id3 = @d.xlna.xcore.xesd.xd3.diodevdd_2kv[id]
+  let id4 = @d.xlna.xcore.xesd.xd4.diodevss_2kv[id]
   let ground_pair = i(lbond_rf) - i(l.xlna.xle_p.l1) - i(l.xlna.xle_n.l1)
   let pad_p = max(vecmax(abs(id1)), vecmax(abs(id2)))
   let pad_n = max(vecmax(abs(id3)), vecmax(abs(id4)))

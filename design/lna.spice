@@ -7,7 +7,7 @@
 * Each tank and emitter coil reaches the core through about 50 um of wiring,
 * taken as 30 pH and 0.1 ohm in series. The emitter coil was sized with it.
 .subckt lna rfin_p rfin_n out_p out_n vcc vss vss_rf iref tc2 tc1 tc0 bc2 bc1 bc0
-+ lb=2.1n le=150p lt=236.4p
++ lb=2.1n le=150p lt=236p
 
 * RF pads
 xpad_p rfin_p vss rf_pad c=60f

@@ -14,13 +14,13 @@ N -700 -320 1800 -320 {lab=vcc}
 N -700 200 1910 200 {lab=vss}
 N -700 320 1600 320 {lab=vss_rf}
 T {Pad diodes} -620 -460 0 0 0.3 0.3 {}
-T {4 kV areas, so that a 2 kV zap leaves the pad inside the other diode's breakdown} -620 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevdd_4kv.sym} -500 -170 0 0 {name=D1 model=diodevdd_4kv m=1 spiceprefix=X}
+T {default 2 kV areas, about 50 fF per pad} -620 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_2kv.sym} -500 -170 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
 N -500 -200 -500 -320 {lab=vcc}
 N -500 -140 -500 -60 {lab=rf_p}
 N -530 -170 -610 -170 {lab=vss}
 N -610 -170 -610 200 {lab=vss}
-C {sg13g2_pr/diodevss_4kv.sym} -500 50 0 1 {name=D2 model=diodevss_4kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevss_2kv.sym} -500 50 0 1 {name=D2 model=diodevss_2kv m=1 spiceprefix=X}
 N -500 20 -500 -60 {lab=rf_p}
 N -500 80 -500 200 {lab=vss}
 N -470 50 -390 50 {lab=vcc}
@@ -84,12 +84,12 @@ N 1420 290 1420 320 {lab=vss_rf}
 N 1390 260 1390 200 {lab=vss}
 T {Pad diodes} 1640 -460 0 0 0.3 0.3 {}
 T {D1 and D3 to vcc, D2 and D4 from vss} 1640 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/diodevdd_4kv.sym} 1800 -170 0 1 {name=D3 model=diodevdd_4kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevdd_2kv.sym} 1800 -170 0 1 {name=D3 model=diodevdd_2kv m=1 spiceprefix=X}
 N 1800 -200 1800 -320 {lab=vcc}
 N 1800 -140 1800 -60 {lab=rf_n}
 N 1830 -170 1910 -170 {lab=vss}
 N 1910 -170 1910 200 {lab=vss}
-C {sg13g2_pr/diodevss_4kv.sym} 1800 50 0 0 {name=D4 model=diodevss_4kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevss_2kv.sym} 1800 50 0 0 {name=D4 model=diodevss_2kv m=1 spiceprefix=X}
 N 1800 20 1800 -60 {lab=rf_n}
 N 1800 80 1800 200 {lab=vss}
 N 1770 50 1690 50 {lab=vcc}

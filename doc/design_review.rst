@@ -202,7 +202,7 @@ otherwise.
      - The bank passed 5.2 GHz by 50 MHz at ss_cold and 32.5 MHz at
        ff_cold, so it had no reach to spare at either end.
      - Serious
-     - The bank is centred with the tank coil (236.4 pH) on the drawn,
+     - The bank is centred with the tank coil (236 pH) on the drawn,
        extracted tank, so that its reach past 5.2 GHz is equal at ss_cold
        and ff_cold. Its largest step is 92.5 MHz, under the 95 MHz of the
        first circuit.

@@ -222,7 +222,7 @@ def test_spice_numbers():
 
 def test_design_values_read_from_the_levels():
     values = blocks.design_values()
-    assert values["lt"] == pytest.approx(236.4e-12)
+    assert values["lt"] == pytest.approx(236e-12)
     assert values["pad_c"] == pytest.approx(60e-15)
     assert values["mixer_r"] == pytest.approx(2000)
 

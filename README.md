@@ -98,7 +98,7 @@ The match follows four steps, run by `make sizing` at typical, and the figures h
 ![Re(Zin) against Le](doc/plots/snpm_rezin_le.png)
 ![Im(Zin) against Lb](doc/plots/snpm_imzin_lb.png)
 
-The tank is a 236.4 pH coil with about 3.4 pF per side, loaded to about 40 ohm per side, so its loaded Q is about 4.4 and the tank, not the input network, places the gain peak. The coil was chosen on the drawn tank, with 30 pH of coil wiring and 7.5 pH of drawn loop in series, so that the bank passes 5.2 GHz by the same 27.5 MHz at ss_cold and at ff_cold. The bank's LSB moves the peak by 62.5 to 92.5 MHz. The bias trim adds 7.0 % of the code 100 current per step, from 72 % at code 000 to 121 % at code 111, and its top code is placed for a slow part with iref 10 % low and its mirror three sigma low. The production trim runs at 27 C and 1.5 V. It keeps the tank code whose peak lies nearest 5.2 GHz, then the least bias code with 15 dB at 5.2 GHz (13 dB, 0.5 dB for the tester and 1.5 dB for temperature). Every bench runs that search from `benches/trim.ctl` and then measures at its corner.
+The tank is a 236 pH coil with about 3.4 pF per side, loaded to about 40 ohm per side, so its loaded Q is about 4.4 and the tank, not the input network, places the gain peak. The coil was chosen on the drawn tank, with 30 pH of coil wiring and 7.5 pH of drawn loop in series, so that the bank passes 5.2 GHz by the same 27.5 MHz at ss_cold and at ff_cold. The bank's LSB moves the peak by 62.5 to 92.5 MHz. The bias trim adds 7.0 % of the code 100 current per step, from 72 % at code 000 to 121 % at code 111, and its top code is placed for a slow part with iref 10 % low and its mirror three sigma low. The production trim runs at 27 C and 1.5 V. It keeps the tank code whose peak lies nearest 5.2 GHz, then the least bias code with 15 dB at 5.2 GHz (13 dB, 0.5 dB for the tester and 1.5 dB for temperature). Every bench runs that search from `benches/trim.ctl` and then measures at its corner.
 
 The design review table is in `doc/design_review.rst` and the design notes, with each failure met, are in `doc/notes/`.
 

@@ -16,7 +16,7 @@ rfin_n ─[pad]─┴─ Lb_n ─┤  │        │
               vss_rf (pad)   [lna_bias] ◄── iref, bc2 bc1 bc0
 ```
 
-The base, emitter and tank coils (Lb 2.1 nH, Le 150 pH, Lt 236.4 pH, each with a Q of 15 at 5.2 GHz) and the RF pads (60 fF) are lumped models outside the drawn core, each reached through about 30 pH and 0.1 ohm of wiring. The cascode, bias, tank and buffer cells are drawn. The ESD cell and the supply decoupling are schematics.
+The base, emitter and tank coils (Lb 2.1 nH, Le 150 pH, Lt 236 pH, each with a Q of 15 at 5.2 GHz) and the RF pads (60 fF) are lumped models outside the drawn core, each reached through about 30 pH and 0.1 ohm of wiring. The cascode, bias, tank and buffer cells are drawn. The ESD cell and the supply decoupling are schematics.
 
 ## Ports
 

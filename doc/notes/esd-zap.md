@@ -199,9 +199,9 @@ At ss_hot vcc reaches 3.26 V, under the row's 5 V but near the 3.3 V that the pr
 
 The bench takes about 2 minutes at a corner on one thread: 117 s at tt, 127 s at ss_cold, 99 s at ss_hot and 117 s at ff_cold.
 
-## Pad diodes of the 4 kV class
+## Pad diodes of the 4 kV class, not kept
 
-The pad diodes' series resistance sets how far a zap drives the pad, and so the reverse voltage across the other pad diode, the drivers' collector-base voltage and the charge that the DC block carries into the driver base. The 2 kV diodes were replaced by the kit's diodevdd_4kv and diodevss_4kv, which have twice the area and half the resistance (4.1 and 2.9 ohm). The pad capacitance rises from about 50 fF to 100.3 fF (esd_clamp bench at tt). These figures come from `signoff sim` of this bench with the cascode cell as it was before its base-emitter clamp.
+The pad diodes' series resistance sets how far a zap drives the pad, and so the reverse voltage across the other pad diode, the drivers' collector-base voltage and the charge that the DC block carries into the driver base. The 2 kV diodes were replaced by the kit's diodevdd_4kv and diodevss_4kv, which have twice the area and half the resistance (4.1 and 2.9 ohm), on the netlist of a copy of the project. The pad capacitance rose from about 50 fF to 100.3 fF (esd_clamp bench at tt). These figures come from `signoff sim` of this bench with the cascode cell as it was before its base-emitter clamp.
 
 | Figure | 2 kV diodes, tt | 4 kV diodes, tt | 4 kV diodes, ss_cold |
 |---|---|---|---|
@@ -212,4 +212,13 @@ The pad diodes' series resistance sets how far a zap drives the pad, and so the 
 | pad_diode_reverse_v | 12.90 | 9.17 | 9.33 |
 | vcc_peak_v | 2.82 | 2.83 | 2.94 |
 
-The match absorbs the extra capacitance. With the 4 kV diodes the ac bench gave 15.26, 16.08, 14.00 and 15.99 dB of gain and -12.2, -13.6, -11.3 and -10.8 dB of S11 at tt, ss_cold, ss_hot and ff_cold, and the noise bench 2.60 dB at ss_hot. The whole amplifier's peak moved about 5 MHz down, and the tank sweep's reach at ff_cold fell from 27.5 to 22.5 MHz, below the 25 MHz of `tank_reach`, so the bank was centred again after the change.
+With D1 and D3 alone of the 4 kV class, the reverse voltage was 11.35 V at tt, still above the 11.28 V of the row. With all four, the match absorbed the extra capacitance: the ac bench gave 15.26, 16.08, 14.00 and 15.99 dB of gain and -12.2, -13.6, -11.3 and -10.8 dB of S11 at tt, ss_cold, ss_hot and ff_cold, and the noise bench 2.60 dB at ss_hot. The common mode's Rollett K, however, fell to 0.88 at tt at the top of the stability sweep (10 GHz), and to 0.52 with the base-emitter clamp as well, against 2.11 with the 2 kV diodes and the clamp. The 2 kV diodes were therefore kept, and `zap_pad_diode_reverse` stays missed. Its record of attempts is in the sign-off configuration as `out_of_reach`:
+
+| Attempt | pad_diode_reverse_v at tt (V) | Why it was not kept |
+|---|---|---|
+| Pad diodes with m = 4 and ground pair at m = 6 (above, attempts not kept) | not printed by that run | About 200 fF a pad; S11 and stability not run |
+| D1 and D3 of the 4 kV class | 11.35 | Still above 11.28 V |
+| All four pad diodes of the 4 kV class | 9.17 | Common-mode K 0.88 at 10 GHz, 0.52 with the base-emitter clamp |
+| 2 kV diodes with the rail clamp of 12000 um and its 800 um gate driver | 12.44 | Still above 11.28 V; vcc fell from 2.83 to 2.10 V, but the upper diode's drop of about 10 V at 1.3 A remains |
+
+The reverse voltage is the upper diode's drop at 1.3 A plus vcc. Under 11.28 V it needs the upper diode's resistance roughly halved, and the area that does so adds the capacitance that took the common mode below K = 1.

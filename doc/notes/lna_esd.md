@@ -2,7 +2,7 @@
 
 ## Design
 
-Each RF pad has the PDK's dual diodes at their 4 kV areas: a diodevdd_4kv from the pad up to vcc and a diodevss_4kv from vss up to the pad. The 2 kV areas came first. Their series resistance (8.3 and 5.7 ohm) let a 2 kV zap drive the pad 12.9 V above vss and 8.5 V below it (design note "HBM zaps on the whole amplifier"), and the larger diodes halve it. A pad zap is steered into one of the rails, and an RC-triggered clamp between vcc and vss carries it to the other rail.
+Each RF pad has the PDK's dual diodes at their default 2 kV areas: a diodevdd_2kv from the pad up to vcc and a diodevss_2kv from vss up to the pad. Their series resistance (8.3 and 5.7 ohm) lets a 2 kV zap drive the pad 12.9 V above vss and 8.5 V below it. The 4 kV areas halve that, but they took the common mode's K below 1 near 10 GHz (design note "HBM zaps on the whole amplifier"). A pad zap is steered into one of the rails, and an RC-triggered clamp between vcc and vss carries it to the other rail.
 
 The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by one hv inverter whose input is the trigger node `trig`, fed from vcc through an rppd resistor and held to vss by a cap_cmim. In normal operation `trig` sits at vcc, the inverter output is low and the clamp is off. A fast edge on vcc leaves `trig` behind, the inverter pulls the clamp gate up to vcc, and the clamp stays on for about the trigger time constant. One inverter stage gives the right polarity with this RC orientation, so no further stages are used.
 
@@ -16,8 +16,8 @@ The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by o
 
 | Instance | Device | Size | Reason |
 |----------|--------|------|--------|
-| D1, D3 | diodevdd_4kv | default | Pad to vcc, 4 kV class, 4.1 ohm |
-| D2, D4 | diodevss_4kv | default | vss to pad, 4 kV class, 2.9 ohm |
+| D1, D3 | diodevdd_2kv | default | Pad to vcc, 2 kV class, 8.3 ohm |
+| D2, D4 | diodevss_2kv | default | vss to pad, 2 kV class, 5.7 ohm |
 | R1 | rppd | w = 0.5 um, l = 19 um, b = 9 | About 100 kohm at typical, in ten folded segments |
 | C1 | cap_cmim | 80 um x 80 um | About 9.6 pF, giving a trigger time constant near 1 us |
 | M1 | sg13_hv_pmos | w = 200 um, l = 0.45 um, ng = 20 | Keeps the clamp gate within 0.25 V of vcc during a 1.3 A pulse |
@@ -28,7 +28,7 @@ The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by o
 
 The trigger network draws no static current, because C1 blocks it. The static current is the off-state leakage of M3 and M1 plus the reverse current of the diodes.
 
-The pad capacitance is that of the two reverse-biased diodes and depends on the pad voltage. You should absorb it in the input match. It is 100.3 fF with the pad at 0.9 V (the testbench's level) at typical, from `signoff sim` of the esd_clamp bench, against about 50 fF with the 2 kV diodes. The amplifier's pads sit at 0 V.
+The pad capacitance is that of the two reverse-biased diodes and depends on the pad voltage. You should absorb it in the input match. It is about 50 fF with the pad at 0.9 V (the driver base level, used in the testbench) and 53.6 fF with the pad at 0 V, at typical. The 4 kV diodes gave 100.3 fF at 0.9 V.
 
 ## Verification
 

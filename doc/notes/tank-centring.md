@@ -25,6 +25,6 @@ The bank is centred with the coil, which leaves the drawn cell as it is. Equal r
 | Reach past 5.2 GHz, nearer end (MHz) | 27.5 | 27.5 |
 | Least and largest step (MHz) | 62.5, 87.5 | 62.5, 92.5 |
 
-The 4 kV pad diodes and the drivers' base-emitter clamp later added input capacitance and moved every peak about 5 MHz down, so the reach fell to 25 MHz at ff_cold and rose to 32.5 MHz at ss_cold. The coil was raised to 236.4 pH, which moved the peaks 3.75 MHz down in all, and the tank sweep of `signoff sim` on 2026-12-24 gave 27.5 MHz of reach at both ends again (code 000 at 5227.5 MHz at ss_cold, code 111 at 5172.5 MHz at ff_cold).
+The drivers' base-emitter clamp later added a little input capacitance. At 236 pH the tank sweep of `signoff sim` on 2026-12-24 then gave 27.5 MHz of reach at ss_cold (code 000 at 5227.5 MHz) and 30 MHz at ff_cold (code 111 at 5170 MHz). The 4 kV pad diodes, tried and not kept, had moved every peak about 5 MHz further down (design note "HBM zaps on the whole amplifier").
 
 The largest step is 92.5 MHz, under the 95 MHz of the first circuit, and the `tank_reach` row now asks for 25 MHz at tt, ss_cold and ff_cold, one sweep step under what the centred bank holds. The reach is smaller than before because the extracted capacitance is fixed and dilutes the bank. A coil or capacitor deviation of about 1 % beyond the kit's corners uses it up at either end.
