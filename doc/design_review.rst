@@ -225,8 +225,13 @@ otherwise.
      - The ``esd_rf`` bench zaps the whole unpowered amplifier 14 times: each
        RF pad against vss, vcc and vss_rf and vss_rf against vss, both
        polarities. A negative pad zap drove 7.46 V of reverse Vbe into the
-       drivers, through the DC block. Five of its rows are still missed and
-       stand in ``signoff/pending``. Design note "HBM zaps on the whole
+       drivers through the DC block, so each half of ``lna_cascode`` now
+       holds an npn13G2 Nx=4 as a diode across its drivers' base-emitter
+       junction. The greatest Vce of the HBTs (set by the rail clamp and
+       the ground pair) and the pad diodes' reverse voltage (set by the
+       upper diode's resistance) stay above their limits after three
+       recorded attempts each, and stand in ``signoff/pending`` with their
+       records as ``out_of_reach``. Design note "HBM zaps on the whole
        amplifier".
      - Rows ``zap_driver_reverse_vbe``, ``zap_ground_reverse_vbe``,
        ``zap_hbt_reverse_vbe``, ``zap_hbt_vce``, ``zap_hbt_vcb``,
