@@ -20,29 +20,37 @@ The coils (Lb, Le, Lt) and the RF pads are lumped models with a Q of 15 at 5.2 G
 
 ## Results
 
-All figures are from `make test` of 2026-12-24 (`signoff run signoff/lna.toml`), after the production trim at 27 C and 1.5 V. The cascode, bias, tank and buffer cells are simulated from their extracted netlists (capacitance only, with the drawn emitter bus and tank loop carried as estimated series elements), and the ESD and decoupling cells from their schematics. signoff labels such a mixed netlist "schematic" in its table. Its verdict line was `SIGNOFF OPEN lna (not signed off): 2 passed; open: spec`, with only the model's row open.
+The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, after the production trim at 27 C and 1.5 V. The cascode, bias, tank and buffer cells are simulated from their extracted netlists (capacitance only, with the drawn emitter bus and tank loop carried as estimated series elements), and the ESD and decoupling cells from their schematics. signoff labels such a mixed netlist "schematic" in its table. Its verdict line was `SIGNOFF OPEN lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two open rows are the project's own zap rows `zap_hbt_vce` and `zap_pad_diode_reverse`, each missed after three recorded attempts and printed with its figure. Every row of the specification is met, and both planted circuit faults were caught. `signoff run --release` on each drawn cell's own configuration ended SIGNOFF PASS, with the planted layout fault caught by LVS in `lna_bias`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 5.2 GHz (dB) | at least 13 | 15.28 | 16.07 | 13.96 | 16.06 |
+| Gain at 5.2 GHz (dB) | at least 13 | 15.15 | 15.94 | 13.82 | 15.95 |
 | Peak error after trim (MHz) | at most 60 | 0 | 30 | 20 | 35 |
-| Peak error at reset codes (MHz) | printed | 80 | 300 | 305 | 180 |
-| Noise figure (dB) | at most 4 | 1.75 | 1.55 | 2.60 | 1.24 |
-| Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -12.6 | -13.6 | -10.7 | -11.8 |
-| Gain change at -24 dBm (dB) | at most 1 | 0.16 | 0.18 | 0.15 | 0.16 |
-| Least Rollett K, worse mode | above 1 | 2.92 | 2.98 | 4.20 | 1.75 |
-| Greatest delta, worse mode | below 1 | 0.48 | 0.49 | 0.45 | 0.53 |
-| Transient gain at -40 dBm (dB) | at least 13 | 15.27 | 16.07 | 13.95 | 16.06 |
+| Peak error at reset codes (MHz) | printed | 80 | 300 | 310 | 180 |
+| Noise figure (dB) | at most 4 | 1.77 | 1.58 | 2.65 | 1.25 |
+| Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -12.6 | -13.5 | -10.5 | -12.1 |
+| Gain change at -24 dBm (dB) | at most 1 | 0.14 | 0.16 | 0.13 | 0.14 |
+| Least Rollett K, worse mode | above 1 | 2.11 | 2.33 | 1.81 | 1.83 |
+| Greatest delta, worse mode | below 1 | 0.54 | 0.54 | 0.49 | 0.60 |
+| Transient gain at -40 dBm (dB) | at least 13 | 15.14 | 15.94 | 13.81 | 15.95 |
 | Supply current after trim (mA) | at most 19 at tt, reset codes | 13.51 | 13.31 | 13.22 | 13.31 |
 | Kept tank code, bias code | | 011, 100 | 000, 100 | 000, 100 | 110, 100 |
+| Model's peak gain against the transistors (dB) | at most 1 | 0.002 | 0.002 | 0.002 | 0.002 |
+| IIP3, model (dBm) | at least -12, stretch | -6.1 | -5.6 | -5.0 | -7.4 |
+| Worst peak error after trim over the 10 % spread, model (MHz) | printed | 200 | 405 | 410 | 480 |
+| Greatest reverse Vbe of a driver in a 2 kV zap (V) | at most 1.6 | 1.19 | 1.33 | 1.22 | 1.15 |
+| Greatest Vce of any HBT in a 2 kV zap (V) | at most 1.6, open | 3.17 | 3.30 | 3.50 | 2.95 |
+| Greatest reverse voltage across a pad diode in a 2 kV zap (V) | at most 11.28, open | 12.90 | 12.89 | 13.10 | 12.74 |
 
-The supply current at tt is also the specification's row at the reset codes, because the typical part keeps bias code 100. Ten fixed-seed mismatch samples at tt gave 15.01 to 15.26 dB of gain and at most 0.12 dB of imbalance between the halves. Ten samples at ss_hot kept bias codes 011 to 110 and gave 13.79 to 14.09 dB, and the greatest bias step among them was 7.995 %, against the row's 8 %. With iref at 90 and 110 uA at ss_hot the search kept codes 110 and 011 and the gain was 14.01 and 14.15 dB. The supply current settled within 2 % before the end of the 10 us ramp at every corner. The model rows (agreement with the transistors, IIP3 and the trim residual) are not measured, because the Python model is not built yet.
+The supply current at tt is also the specification's row at the reset codes, because the typical part keeps bias code 100. Ten fixed-seed mismatch samples at tt gave 15.11 to 15.30 dB of gain and at most 0.07 dB of imbalance between the halves. Ten samples at ss_hot kept bias codes 100 and 101 and gave 13.81 to 14.09 dB, and the greatest bias step among them was 7.995 %, against the row's 8 %. With iref at 90 and 110 uA at ss_hot the search kept codes 110 and 011 and the gain was 13.87 and 14.00 dB.
 
-At the nominal corners every part keeps bias code 100, because at the tester's 27 C the process corners differ little in gain for a given current. The trim acts on the reference current, on mismatch and on the passives' spread: at the crossing of fast HBTs and slow passives it keeps code 000 and draws 11.20 mA (design note "Crossings").
+The Python model in `model/` takes its parameters from block simulations of the cells at each corner and agrees with the whole amplifier on peak gain within 0.003 dB. Run on the model, the production trim leaves 65 to 85 % of a grid of coil and capacitor deviations from -10 % to +10 % within 60 MHz. At ss and ff the bank trims only 1.5 % of further deviation beyond the kit's corners in the direction that the corner leans (design note "Python model" and the datasheet).
 
-| Drawn cell | Area (um2) | Extracted wiring (fF) | Verdict of its own configuration |
+The datasheet, written for the chip designer who places the macro, is `doc/datasheet.md`. It holds the electrical characteristics over the corners, the trim procedure, the ESD figures, the curves, the schematics and the layouts.
+
+| Drawn cell | Area (um2) | Extracted wiring (fF) | Verdict of its own configuration, `--release` |
 |---|---|---|---|
-| `lna_cascode` | 8923 | 543.5 | SIGNOFF PASS |
+| `lna_cascode` | 10652 | 561.4 | SIGNOFF PASS |
 | `lna_bias` | 21152 | 795.7 | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | `lna_tank` | 7650 | 339.5 | SIGNOFF PASS |
 | `lna_buffer` | 1791 | 56.1 | SIGNOFF PASS |
@@ -100,15 +108,16 @@ The match follows four steps, run by `make sizing` at typical, and the figures h
 
 The tank is a 236 pH coil with about 3.4 pF per side, loaded to about 40 ohm per side, so its loaded Q is about 4.4 and the tank, not the input network, places the gain peak. The coil was chosen on the drawn tank, with 30 pH of coil wiring and 7.5 pH of drawn loop in series, so that the bank passes 5.2 GHz by the same 27.5 MHz at ss_cold and at ff_cold. The bank's LSB moves the peak by 62.5 to 92.5 MHz. The bias trim adds 7.0 % of the code 100 current per step, from 72 % at code 000 to 121 % at code 111, and its top code is placed for a slow part with iref 10 % low and its mirror three sigma low. The production trim runs at 27 C and 1.5 V. It keeps the tank code whose peak lies nearest 5.2 GHz, then the least bias code with 15 dB at 5.2 GHz (13 dB, 0.5 dB for the tester and 1.5 dB for temperature). Every bench runs that search from `benches/trim.ctl` and then measures at its corner.
 
-The design review table is in `doc/design_review.rst` and the design notes, with each failure met, are in `doc/notes/`.
+The design review table is in `doc/design_review.rst` and the design notes, with each failure met, are in `doc/notes/`. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| `design/` | Leaf schematics, the script that writes the regular ones, the SPICE levels `lna_core` and `lna`, coil and pad models, the sizing script |
+| `design/` | Leaf schematics, the script that writes the regular ones and the one that renders them, the SPICE levels `lna_core` and `lna`, coil and pad models, the sizing script |
 | `layout/` | One Magic Tcl script for each drawn cell with its table of kit device cells, the device-cell and GDS scripts, the rule measures and the renderer |
 | `benches/` | ngspice decks, the shared trim search and the measurement control files |
+| `model/` | The Python model (`python3 -m model.bench`, the `model` bench), its block decks and its production trim |
 | `signoff/` | The amplifier configuration, one configuration of kind analog for each drawn cell, the copy of the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` written here, `faults/` planted bugs |
-| `doc/` | Design review, design notes and plots |
+| `doc/` | Datasheet, design review, design notes with the records of attempts, and plots with their script |

@@ -57,23 +57,86 @@ Every figure below is taken at the corner's own supply and temperature with the 
 
 ## Electrical characteristics
 
-RESULTS_TABLE
+Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425 V, -20 C), ss_hot (1.425 V, 85 C) and ff_cold (1.575 V, -20 C), from `signoff run --release signoff/lna.toml` of 2026-12-24 unless the source says otherwise. "Extracted" means the drawn cells from their extracted netlists (capacitance only, with the drawn tank loop and emitter bus as estimated series elements) and the ESD and decoupling cells as schematics. Min and max are over the four corners, and typ is tt.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| Differential voltage gain at 5.2 GHz, matched input port to mixer load | 13.82 | 15.15 | 15.95 | dB | at least 13 | extracted |
+| Gain peak distance from 5.2 GHz | 0 | 0 | 35 | MHz | at most 60 | extracted |
+| Gain peak distance from 5.2 GHz before trim, reset codes | 80 | 80 | 310 | MHz | | extracted |
+| Noise figure at 5.2 GHz, source at 290 K | 1.25 | 1.77 | 2.65 | dB | at most 4 | extracted, `.noise` |
+| Worst differential S11, 5.15 to 5.35 GHz | -13.48 | -12.62 | -10.47 | dB | at most -8 | extracted |
+| Gain change from small signal to -24 dBm | 0.13 | 0.14 | 0.16 | dB | at most 1 | extracted, transient |
+| Transient gain at -40 dBm | 13.81 | 15.14 | 15.95 | dB | at least 13 | extracted, transient |
+| Input third-order intercept | -7.45 | -6.07 | -5.01 | dBm | at least -12 (stretch) | model |
+| Least Rollett K, 100 MHz to 10 GHz, worse mode | 1.81 | 2.11 | 2.33 | | above 1 | extracted |
+| Greatest magnitude of delta, worse mode | 0.49 | 0.54 | 0.60 | | below 1 | extracted |
+| Supply current at tt, 1.5 V, 27 C, bias code 100 | | 13.51 | | mA | at most 19 | extracted |
+| Supply current settled after a 10 us ramp | | within the ramp | | | at most 10 us | extracted |
+| Gain, ten mismatch samples at tt | 15.11 | | 15.30 | dB | at least 13 | extracted |
+| Gain imbalance of the halves, ten mismatch samples at tt | 0.006 | | 0.071 | dB | at most 0.5 (stretch) | extracted |
+| Gain, ten mismatch samples at ss_hot | 13.81 | | 14.09 | dB | at least 13 | extracted |
+| Gain at ss_hot with iref at 90 and 110 uA | 13.87 | | 14.00 | dB | at least 13 | extracted |
+| Gain and S11 with the RF inputs at vcc | 13.82, -13.47 | | 15.95, -10.48 | dB | 13, -8 | extracted |
+| Bias step between adjacent codes | 6.91 | 6.95 | 6.95 | % | at most 8 | extracted |
+| Bias step, ten mismatch samples at ss_hot | 6.73 | | 7.995 | % | at most 8 | extracted |
+| Driver current at code 000 and 111 against code 100 | -27.8, 20.6 | -27.8, 20.9 | -27.6, 20.9 | % | -20, 20 | extracted |
+| Least driver Vce, greatest cascode Vce, least sink Vce with the -24 dBm tone | 0.51, 0.84, 0.45 | 0.63, 0.89, 0.58 | 0.67, 0.95, 0.61 | V | 0.4, 1.1, 0.4 | extracted |
+| Buffer gain into the mixer load | -0.47 | -0.34 | -0.24 | dB | at least -0.5 | extracted |
+| Rail clamp leakage | 0.000007 | 0.0001 | 0.0015 | uA | at most 1 | schematic |
+| Model's peak gain against the transistors' | 0.0016 | 0.0022 | 0.0022 | dB | at most 1 | model and extracted |
+
+At the tester's 27 C the process corners differ little in gain at one current, so the search keeps bias code 100 at all four corners. The tank codes kept are 011 at tt, 000 at ss_cold and ss_hot and 110 at ff_cold. With iref at 90 and 110 uA at ss_hot the search keeps bias codes 110 and 011, and the ten mismatch samples at ss_hot keep 100 or 101. The transient gain and compression come from single-tone transients of the whole amplifier. ngspice's devices are silent in transient, so the noise figure is from `.noise` alone.
 
 ## Supply current after trim
 
-SUPPLY_TABLE
+From the ac bench of `signoff run --release signoff/lna.toml` of 2026-12-24, with the codes kept at 27 C, at the corner's own supply and temperature (extracted):
+
+| Corner | Tank code | Bias code | Supply current (mA) |
+|---|---|---|---|
+| tt | 011 | 100 | 13.51 |
+| ss_cold | 000 | 100 | 13.31 |
+| ss_hot | 000 | 100 | 13.22 |
+| ff_cold | 110 | 100 | 13.31 |
+
+The reference current into `iref` is not included. The supply current changes by about 0.6 mA a bias code step, from about 11 mA at code 000 to 15 mA at code 111 (model, curve below). At the crossing of fast HBTs and slow passives the search keeps code 000 and the part draws 11.20 mA (design note "Crossings", from before the drivers' base-emitter clamp).
 
 ## Trimmable spread
 
-SPREAD_TEXT
+The model (`model` bench) runs the production trim on each corner's block simulations, with every coil and the tank's capacitance moved together over a grid from -10 % to +10 % on top of the kit's corner, and measures the peak error at the corner's own supply and temperature. From `make datasheet` of 2026-12-24:
+
+| Corner | Worst peak error over the grid (MHz) | Share of the grid within 60 MHz | Further deviation trimmed within 60 MHz, coils and capacitors high | The same, low |
+|---|---|---|---|---|
+| tt | 200 | 85 % | 6.5 % | 7.0 % |
+| ss_cold | 405 | 65 % | 1.5 % | 11.5 % |
+| ss_hot | 410 | 65 % | 1.5 % | 12.0 % |
+| ff_cold | 480 | 65 % | 12.5 % | 1.5 % |
+
+The bank is centred on the kit's own corners, so at ss and ff it has only 1.5 % of coil and capacitor deviation to spare beyond them, in the direction that the corner already leans. Coils or capacitors that deviate further in that direction leave the peak more than 60 MHz from 5.2 GHz after trim. If your coils are not held within that, widen the bank.
 
 ## ESD
 
-ESD_TEXT
+The RF pads have dual diodes of the kit's 2 kV class, an RC-triggered sg13_hv_nmos clamp sits across vcc and vss, and vss_rf is joined to vss by 16 diodevdd_2kv units one way and the well diode of one more the other. Each half of the cascode cell carries an npn13G2 Nx=4 across its drivers' base-emitter junction, in reverse to it, because a negative zap into an RF pad otherwise drives the driver base about 7.5 V below its emitter through the DC block.
+
+The `esd_rf` bench zaps the whole unpowered amplifier with a 2 kV human-body-model pulse (100 pF through 1.5 kohm, about 2 ns rise) 14 times: into `rfin_p` and `rfin_n` against `vss`, `vcc` and `vss_rf`, and into `vss_rf` against `vss`, each in both polarities. The worst over the 14 zaps, from `signoff run --release signoff/lna.toml` of 2026-12-24 (extracted):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Source of the limit |
+|---|---|---|---|---|---|---|
+| Greatest reverse Vbe of a driver (V) | 1.19 | 1.33 | 1.22 | 1.15 | 1.6 | vbe_max, npn13G2 card |
+| The same, zaps between vss_rf and vss (V) | 0.77 | 0.82 | 0.73 | 0.82 | 1.6 | vbe_max |
+| Greatest reverse Vbe of a cascode, follower or sink (V) | 0.98 | 1.24 | 0.94 | 1.04 | 1.6 | vbe_max |
+| Greatest Vce of any HBT (V) | 3.17 | 3.30 | 3.50 | 2.95 | 1.6 | vce_max, npn13G2 card |
+| Greatest reverse Vcb of any HBT (V) | 2.63 | 2.73 | 2.92 | 2.67 | 5.1 | vbc_max, npn13G2 card |
+| Peak vcc over vss (V) | 2.83 | 2.94 | 3.27 | 2.52 | 5 | under the 5.3 V least drain breakdown of sg13_hv_nmos |
+| Peak current in one pad diode (A) | 1.29 | 1.29 | 1.29 | 1.29 | 1.33 | 2 kV through 1.5 kohm |
+| Peak current through the ground pair (A) | 1.30 | 1.30 | 1.30 | 1.30 | 1.33 | the same |
+| Greatest reverse voltage across a pad diode (V) | 12.90 | 12.89 | 13.10 | 12.74 | 11.28 | bv of diodevss_mod |
+
+Two figures exceed their limits. On a positive zap the upper pad diode (8.3 ohm) lifts the pad about 10 V above vcc, beyond the lower diode's breakdown, and in the zaps that run through the rail clamp and the ground pair one HBT of a two-high stack takes up to 3.5 V. Three attempts on each (larger pad diodes, a wider rail clamp and the base-emitter clamp) are recorded in the design note "HBM zaps on the whole amplifier". The pad diodes of the 4 kV class brought the reverse voltage down to 9.2 V, but their capacitance took the common mode's Rollett K below 1 near 10 GHz, so they were not kept. Both rows stand as open items. The models hold no breakdown beyond the cards, so these voltages are the stress on each junction, not a proof that it fails or survives. The zap into the clamp alone peaks vcc at 2.54 to 3.42 V, and the zap between the grounds leaves 1.61 to 1.69 V across them (esd_clamp bench, schematic).
 
 ## Curves
 
-The curves come from `make datasheet`, which runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, writes the run's date and commit into `build/datasheet/run.txt`, and draws the plots with `doc/plots/make_plots.py`. The plots here are from DATASHEET_RUN. Transistor curves are from the extracted drawn cells with the ESD and decoupling cells as schematics. Model curves say so.
+The curves come from `make datasheet`, which runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, writes the run's date and commit into `build/datasheet/run.txt`, and draws the plots with `doc/plots/make_plots.py`. The plots here are from `make datasheet` of 2026-12-24 at commit 8ec2cf0, whose circuits are those of this release. Transistor curves are from the extracted drawn cells with the ESD and decoupling cells as schematics. Model curves say so.
 
 ![Gain at every tank code](plots/gain_tank_codes.png)
 
@@ -140,7 +203,12 @@ Every leaf cell is an xschem sheet drawn with wires, signal left to right and su
 
 The four drawn cells are Magic Tcl scripts in `layout/`, built by `make layouts` into `build/layout/` and rendered by `make layout-plots`. Each half is drawn once and mirrored about the differential axis. Each cell has its own sign-off configuration with DRC, LVS and one block row.
 
-LAYOUT_TABLE
+| Cell | Area (um2) | Extracted wiring (fF) | Block row of its own configuration |
+|---|---|---|---|
+| `lna_cascode` | 10652 | 561.4 | `cascode_gm`, at least 124 mS |
+| `lna_bias` | 21152 | 795.7 | `bias_step`, at most 8 % |
+| `lna_tank` | 7650 | 339.5 | `bank_step`, least capacitance step at least 38 fF |
+| `lna_buffer` | 1791 | 56.1 | `buffer_loss`, at least -0.5 dB |
 
 ![lna_cascode layout](plots/layout_lna_cascode.png)
 ![lna_bias layout](plots/layout_lna_bias.png)

@@ -176,7 +176,23 @@ The worst Vce comes in the positive zaps into an RF pad against vss_rf and in th
 
 With the 4 kV pad diodes, M3 was made 12000 um wide and the gate driver M1 800 um, on an edited netlist in a copy of the project, without the base-emitter clamp. vcc then peaked at 2.11 V instead of 2.83 V, and the worst Vce moved to zap 5 (+2 kV into rfin_p against vss_rf) at 2.66 V. The clamp was not kept, because the row still fails and the wider clamp adds about four times the drain capacitance and leakage on vcc.
 
-## Figures at each corner
+## Figures of the present design
+
+From `signoff run --release signoff/lna.toml` of 2026-12-24, with the base-emitter clamp, the 2 kV pad diodes and the rebuilt ground pair. The older tables below are kept as the record of how the design got here.
+
+| Figure | Row limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| driver_reverse_vbe_v (V) | 1.6 | 1.19 | 1.33 | 1.22 | 1.15 |
+| ground_reverse_vbe_v (V) | 1.6 | 0.77 | 0.82 | 0.73 | 0.82 |
+| hbt_reverse_vbe_v (V) | 1.6 | 0.98 | 1.24 | 0.94 | 1.04 |
+| hbt_vce_v (V), missed | 1.6 | 3.17 | 3.30 | 3.50 | 2.95 |
+| hbt_vcb_v (V) | 5.1 | 2.63 | 2.73 | 2.92 | 2.67 |
+| vcc_peak_v (V) | 5 | 2.83 | 2.94 | 3.27 | 2.52 |
+| pad_p_diode_peak_a, pad_n_diode_peak_a (A) | 1.33 | 1.29 | 1.29 | 1.29 | 1.29 |
+| ground_pair_peak_a (A) | 1.33 | 1.30 | 1.30 | 1.30 | 1.30 |
+| pad_diode_reverse_v (V), missed | 11.28 | 12.90 | 12.89 | 13.10 | 12.74 |
+
+## Figures at each corner before the clamp
 
 From `signoff sim` of the bench on 2026-12-24, before the base-emitter clamp was added. The four corner columns are the present lna_esd, and the last two the first ground pair, which was run at tt and ss_cold only. The zap that gave each figure is in parentheses.
 
