@@ -181,7 +181,7 @@ Every leaf cell is an xschem sheet drawn with wires, signal left to right and su
 
 ![lna_cascode](plots/schematic_lna_cascode.png)
 
-`lna_cascode`: per side, eight npn13G2 Nx=10 drivers under four Nx=10 cascodes, the 36 um cap_cmim DC block and the rppd bias feed.
+`lna_cascode`: per side, eight npn13G2 Nx=10 drivers under four Nx=10 cascodes, the 36 um cap_cmim DC block, the rppd bias feed, and an npn13G2 Nx=4 across the drivers' base-emitter junction that clamps the base in a zap.
 
 ![lna_bias](plots/schematic_lna_bias.png)
 
