@@ -51,6 +51,14 @@ def coil_impedance(inductance, omega):
     return 1j * omega * inductance + coil_resistance(inductance)
 
 
+def coil_to_ground(net, node, inductance, wiring_l, wiring_r, kelvins, name):
+    """Stamp a coil with its wiring from a node to AC ground, with the noise
+    of their series resistance."""
+    z = 1j * net.omega * wiring_l + wiring_r + coil_impedance(inductance, net.omega)
+    net.admittance(node, None, 1 / z)
+    net.series_thermal(node, None, wiring_r + coil_resistance(inductance), 1 / z, kelvins, name)
+
+
 def pad_admittance(capacitance, omega, quality=15.0):
     """The lumped pad: its capacitance with the series resistance of a Q of
     15 at 5.2 GHz."""
@@ -190,24 +198,16 @@ class Amplifier:
         net.noise_current("tank", "e", 2 * ELECTRON * collector, "collector shot")
 
         # emitter bus, wiring and coil to vss_rf
-        le = d["le"] * coil_scale
-        z_e = (1j * omega * (d["emitter_bus_l"] + d["emitter_wire_l"]) + d["emitter_bus_r"]
-               + d["emitter_wire_r"] + coil_impedance(le, omega))
-        net.admittance("e", None, 1 / z_e)
-        r_e = d["emitter_bus_r"] + d["emitter_wire_r"] + coil_resistance(le)
-        net.series_thermal("e", None, r_e, 1 / z_e, kelvins, "emitter coil")
+        coil_to_ground(net, "e", d["le"] * coil_scale, d["emitter_bus_l"] + d["emitter_wire_l"],
+                       d["emitter_bus_r"] + d["emitter_wire_r"], kelvins, "emitter coil")
 
         # tank cell, its capacitance scaled with the spread, and the tank coil
         y_tank = self.tank[tank_code]
         y_tank = y_tank.real + 1j * cap_scale * y_tank.imag
         net.admittance("tank", None, y_tank)
         net.thermal("tank", None, y_tank, kelvins, "tank cell")
-        lt = d["lt"] * coil_scale
-        z_t = (1j * omega * (d["tank_loop_l"] + d["tank_wire_l"]) + d["tank_loop_r"]
-               + d["tank_wire_r"] + coil_impedance(lt, omega))
-        net.admittance("tank", None, 1 / z_t)
-        r_t = d["tank_loop_r"] + d["tank_wire_r"] + coil_resistance(lt)
-        net.series_thermal("tank", None, r_t, 1 / z_t, kelvins, "tank coil")
+        coil_to_ground(net, "tank", d["lt"] * coil_scale, d["tank_loop_l"] + d["tank_wire_l"],
+                       d["tank_loop_r"] + d["tank_wire_r"], kelvins, "tank coil")
 
         # buffer cell into the output wire and the mixer
         net.multiport(("tank", "out"), self.buffer[bias_code])
