@@ -220,7 +220,7 @@ Extraction holds capacitance only. The drawn tank loop (7.5 pH and 0.03 ohm per 
 ## What is not covered
 
 - The coils and pads are lumped models with a Q of 15 at 5.2 GHz. Your own coils' Q and self-resonance, and the layout of the nets between the cells, move the match and the peak.
-- Rows are simulated at four corners (tt; ss at 1.425 V and -20 C and 85 C; ff at 1.575 V and -20 C). Each block's shortest bench was run once outside CI at the crossings of the ranges (design note "Crossings"). At the crossing of slow HBTs and fast passives at 27 C, no bias code reaches the trim's 15 dB. Code 111 gives 14.53 dB there, which meets 13 dB but leaves no guard for 85 C. This stands as an open item.
+- Rows are simulated at four corners (tt; ss at 1.425 V and -20 C and 85 C; ff at 1.575 V and -20 C). Each block's shortest bench was run once outside CI at the crossings of the ranges (design note "Crossings"). At the crossing of slow HBTs and fast passives at 27 C, no bias code reaches the trim's 15 dB. Code 111 gives 14.41 dB there, which meets 13 dB but leaves no guard for 85 C. This stands as an open item.
 - Mismatch is simulated in ten fixed-seed samples at tt and at ss_hot.
 - ngspice's HBT and MOS models have no breakdown beyond what the cards hold, so the ESD figures above are the stress on each junction, not a proof that it survives.
 - Linearity is given as the model's IIP3 and as the transistors' compression at -24 dBm. No two-tone transient of the whole amplifier was run.

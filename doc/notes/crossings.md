@@ -45,3 +45,27 @@ A first pass stopped at ss_passives_fast, after the ground diodes of `lna_esd` w
 | Bank switch node DC (mV) | 2.5 | 2.6 | 2.6 | 2.5 |
 
 The trim acts at the passives' crossings. With fast HBTs and slow passives the search keeps bias code 000 and saves 2.3 mA. With slow HBTs and fast passives the rppd loads are low, no code reaches the search's 15 dB at 27 C, and the search keeps code 111 at 14.53 dB. That part still meets the 13 dB of the specification at this crossing, which runs at 27 C, but it has 1.5 dB less guard than the search asks for, and the same part at 85 C is not covered by any corner. The case stays open in `signoff/pending`.
+
+## Base-emitter clamp and rebuilt ground pair
+
+`make crossings` was run once more on 2026-12-24 after the drivers' base-emitter clamp was drawn into `lna_cascode` and the ground pair of `lna_esd` was rebuilt for the whole-amplifier zap. No block stopped working and no row of the specification or of the project was missed at any crossing.
+
+| Figure | ss_cold | ff_hot_low | ff_passives_slow | ss_passives_fast |
+|---|---|---|---|---|
+| Gain after trim (dB) | 15.94 | 14.02 | 15.05 | 14.41 |
+| Peak error after trim (MHz) | 30 | 25 | 35 | 5 |
+| Worst S11 (dB) | -13.5 | -11.0 | -10.8 | -13.4 |
+| Kept tank and bias codes | 000, 100 | 110, 100 | 001, 000 | 110, 111 |
+| Supply current after trim (mA) | 13.31 | 13.57 | 11.20 | 15.05 |
+| Bank margin past 5.2 GHz (MHz) | 27.5 | 40 | 55 | 67.5 |
+| Largest bank step (MHz) | 87.5 | 90 | 87.5 | 90 |
+| Driver current at code 100 (mA) | 4.53 | 4.67 | 4.72 | 4.43 |
+| Greatest bias step (%) | 6.94 | 6.92 | 6.96 | 6.94 |
+| Buffer loss (dB) | -0.33 | -0.38 | -0.30 | -0.39 |
+| Least sink Vce, buffer bench (V) | 0.54 | 0.65 | 0.67 | 0.65 |
+| Clamp leakage (uA) | 0.00001 | 0.024 | 0.0007 | 0.00003 |
+| Peak vcc on the HBM pulse (V) | 2.95 | 2.97 | 2.66 | 3.05 |
+| Peak across vss_rf and vss on the HBM pulse (V) | 1.69 | 1.61 | 1.65 | 1.65 |
+| Bank switch node DC (mV) | 2.5 | 2.6 | 2.6 | 2.5 |
+
+At ss_passives_fast the search still keeps code 111, now at 14.41 dB, so the open item stands.
