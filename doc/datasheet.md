@@ -99,7 +99,7 @@ From the ac bench of `signoff run --release signoff/lna.toml` of 2026-12-24, wit
 | ss_hot | 000 | 100 | 13.22 |
 | ff_cold | 110 | 100 | 13.31 |
 
-The reference current into `iref` is not included. The supply current changes by about 0.6 mA a bias code step, from about 11 mA at code 000 to 15 mA at code 111 (model, curve below). At the crossing of fast HBTs and slow passives the search keeps code 000 and the part draws 11.20 mA (design note "Crossings", from before the drivers' base-emitter clamp).
+The reference current into `iref` is not included. The supply current changes by about 0.6 mA a bias code step, from about 11 mA at code 000 to 15 mA at code 111 (model, curve below). At the crossing of fast HBTs and slow passives the search keeps code 000 and the part draws 11.20 mA (design note "Crossings").
 
 ## Trimmable spread
 
