@@ -453,39 +453,32 @@ def bias():
     sheet.wire("vss", (vss_trunk, EMITTER_BUS), (vss_trunk, rail_vss))
 
     # trim mirror and driver reference
-    pins = sheet.place("sg13_hv_pmos", trim_trunk + 20, pmos_y,
-                       f"name=Mtrim model=sg13_hv_pmos spiceprefix=X w={TRIM_FINGERS * 10}e-6 l=0.5e-6 "
-                       f"ng={TRIM_FINGERS} m=1", flip=True)
-    sheet.wire("vcc", pins["b"], pins["s"], (pins["s"][0], rail_vcc))
-    sheet.wire("trim_sum", pins["d"], (trim_trunk, last_collector))
-    trim_gate = pins["g"]
-    pins = sheet.place("sg13_hv_pmos", trim_trunk + 140, pmos_y,
-                       f"name=Mbias model=sg13_hv_pmos spiceprefix=X w={BIAS_FINGERS * 10}e-6 l=0.5e-6 "
-                       f"ng={BIAS_FINGERS} m=1")
-    sheet.wire("vcc", pins["b"], pins["s"], (pins["s"][0], rail_vcc))
-    sheet.wire("trim_sum", trim_gate, pins["g"])
-    sheet.wire("trim_sum", (trim_gate[0] + 20, pmos_y), (trim_gate[0] + 20, pmos_y + 60),
-               (trim_trunk, pmos_y + 60))
-    sheet.name("trim_sum", trim_trunk, 450)
+    def pmos_mirror(net, trunk, level, diode, output, name_y):
+        # diode-connected device on the trunk, output device beside it
+        pins = sheet.place("sg13_hv_pmos", trunk + 20, pmos_y, diode, flip=True)
+        sheet.wire("vcc", pins["b"], pins["s"], (pins["s"][0], rail_vcc))
+        sheet.wire(net, pins["d"], (trunk, level))
+        gate = pins["g"]
+        pins = sheet.place("sg13_hv_pmos", trunk + 140, pmos_y, output)
+        sheet.wire("vcc", pins["b"], pins["s"], (pins["s"][0], rail_vcc))
+        sheet.wire(net, gate, pins["g"])
+        sheet.wire(net, (gate[0] + 20, pmos_y), (gate[0] + 20, pmos_y + 60), (trunk, pmos_y + 60))
+        sheet.name(net, trunk, name_y)
+        return pins["d"][0]
+
+    vbias_x = pmos_mirror("trim_sum", trim_trunk, last_collector,
+                          f"name=Mtrim model=sg13_hv_pmos spiceprefix=X w={TRIM_FINGERS * 10}e-6 l=0.5e-6 "
+                          f"ng={TRIM_FINGERS} m=1",
+                          f"name=Mbias model=sg13_hv_pmos spiceprefix=X w={BIAS_FINGERS * 10}e-6 l=0.5e-6 "
+                          f"ng={BIAS_FINGERS} m=1", 450)
     sheet.text("Mtrim: 10 um fingers keep Vsg low at ss_cold", trim_trunk + 190, pmos_y + 110)
     sheet.text("Mbias: finger count sets the driver current scale", trim_trunk + 190, pmos_y + 140)
-    vbias_x = pins["d"][0]
 
     # sink mirror
-    pins = sheet.place("sg13_hv_pmos", sink_trunk + 20, pmos_y,
-                       "name=Msink model=sg13_hv_pmos spiceprefix=X w=60e-6 l=0.5e-6 ng=6 m=1", flip=True)
-    sheet.wire("vcc", pins["b"], pins["s"], (pins["s"][0], rail_vcc))
-    sheet.wire("sink_ref", pins["d"], (sink_trunk, sink_level))
-    sink_gate = pins["g"]
-    pins = sheet.place("sg13_hv_pmos", sink_trunk + 140, pmos_y,
-                       "name=Mvsink model=sg13_hv_pmos spiceprefix=X w=300e-6 l=0.5e-6 ng=30 m=1")
-    sheet.wire("vcc", pins["b"], pins["s"], (pins["s"][0], rail_vcc))
-    sheet.wire("sink_ref", sink_gate, pins["g"])
-    sheet.wire("sink_ref", (sink_gate[0] + 20, pmos_y), (sink_gate[0] + 20, pmos_y + 60),
-               (sink_trunk, pmos_y + 60))
-    sheet.name("sink_ref", sink_trunk, 100)
+    vsink_x = pmos_mirror("sink_ref", sink_trunk, sink_level,
+                          "name=Msink model=sg13_hv_pmos spiceprefix=X w=60e-6 l=0.5e-6 ng=6 m=1",
+                          "name=Mvsink model=sg13_hv_pmos spiceprefix=X w=300e-6 l=0.5e-6 ng=30 m=1", 100)
     sheet.text("Mvsink: 1:5, 200 uA into the sink diode", sink_trunk + 190, pmos_y + 110)
-    vsink_x = pins["d"][0]
 
     # diodes of single emitters behind a base resistor, with their decoupling
     def diode(prefix, count, node, base, x, resistor, size, capacitor):
