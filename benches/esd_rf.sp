@@ -132,10 +132,14 @@ foreach zap 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let other_vbe = max(vecmax(driver_c_p - cascode_b), vecmax(driver_c_n - cascode_b))
   let other_vbe = max(other_vbe, max(vecmax(v(out_p) - tank_p), vecmax(v(out_n) - tank_n)))
   let other_vbe = max(other_vbe, vecmax(v(chip_vss) - sink_b))
+  * The base-emitter clamps sit in reverse across the drivers, so their own
+  * reverse Vbe is the drivers' forward Vbe and their Vce the drivers' reverse.
+  let other_vbe = max(other_vbe, max(vecmax(driver_b_p - driver_e_p), vecmax(driver_b_n - driver_e_n)))
   let vce = max(vecmax(driver_c_p - driver_e_p), vecmax(driver_c_n - driver_e_n))
   let vce = max(vce, max(vecmax(tank_p - driver_c_p), vecmax(tank_n - driver_c_n)))
   let vce = max(vce, max(vecmax(v(vcc) - v(out_p)), vecmax(v(vcc) - v(out_n))))
   let vce = max(vce, max(vecmax(v(out_p) - v(chip_vss)), vecmax(v(out_n) - v(chip_vss))))
+  let vce = max(vce, max(vecmax(driver_e_p - driver_b_p), vecmax(driver_e_n - driver_b_n)))
   let vcb = max(vecmax(driver_c_p - driver_b_p), vecmax(driver_c_n - driver_b_n))
   let vcb = max(vcb, max(vecmax(tank_p - cascode_b), vecmax(tank_n - cascode_b)))
   let vcb = max(vcb, max(vecmax(v(vcc) - tank_p), vecmax(v(vcc) - tank_n)))

@@ -118,13 +118,13 @@ The bank is centred on the kit's own corners, so at ss and ff it has only 1.5 % 
 
 The RF pads have dual diodes of the kit's 2 kV class, an RC-triggered sg13_hv_nmos clamp sits across vcc and vss, and vss_rf is joined to vss by 16 diodevdd_2kv units one way and the well diode of one more the other. Each half of the cascode cell carries an npn13G2 Nx=4 across its drivers' base-emitter junction, in reverse to it, because a negative zap into an RF pad otherwise drives the driver base about 7.5 V below its emitter through the DC block.
 
-The `esd_rf` bench zaps the whole unpowered amplifier with a 2 kV human-body-model pulse (100 pF through 1.5 kohm, about 2 ns rise) 14 times: into `rfin_p` and `rfin_n` against `vss`, `vcc` and `vss_rf`, and into `vss_rf` against `vss`, each in both polarities. The worst over the 14 zaps, from `signoff run --release signoff/lna.toml` of 2026-12-24 (extracted):
+The `esd_rf` bench zaps the whole unpowered amplifier with a 2 kV human-body-model pulse (100 pF through 1.5 kohm, about 2 ns rise) 14 times: into `rfin_p` and `rfin_n` against `vss`, `vcc` and `vss_rf`, and into `vss_rf` against `vss`, each in both polarities. The worst over the 14 zaps, from `signoff run --release signoff/lna.toml` of 2026-12-24 (extracted). The row of other HBTs' reverse Vbe was measured again with `signoff sim` at each corner after the base-emitter clamps were added to it, since a clamp's reverse Vbe is its driver's forward Vbe:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Source of the limit |
 |---|---|---|---|---|---|---|
 | Greatest reverse Vbe of a driver (V) | 1.19 | 1.33 | 1.22 | 1.15 | 1.6 | vbe_max, npn13G2 card |
 | The same, zaps between vss_rf and vss (V) | 0.77 | 0.82 | 0.73 | 0.82 | 1.6 | vbe_max |
-| Greatest reverse Vbe of a cascode, follower or sink (V) | 0.98 | 1.24 | 0.94 | 1.04 | 1.6 | vbe_max |
+| Greatest reverse Vbe of a cascode, follower, sink or base-emitter clamp (V) | 1.08 | 1.24 | 1.04 | 1.12 | 1.6 | vbe_max |
 | Greatest Vce of any HBT (V) | 3.17 | 3.30 | 3.50 | 2.95 | 1.6 | vce_max, npn13G2 card |
 | Greatest reverse Vcb of any HBT (V) | 2.63 | 2.73 | 2.92 | 2.67 | 5.1 | vbc_max, npn13G2 card |
 | Peak vcc over vss (V) | 2.83 | 2.94 | 3.27 | 2.52 | 5 | under the 5.3 V least drain breakdown of sg13_hv_nmos |

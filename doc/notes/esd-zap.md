@@ -178,13 +178,13 @@ With the 4 kV pad diodes, M3 was made 12000 um wide and the gate driver M1 800 u
 
 ## Figures of the present design
 
-From `signoff run --release signoff/lna.toml` of 2026-12-24, with the base-emitter clamp, the 2 kV pad diodes and the rebuilt ground pair. The older tables below are kept as the record of how the design got here.
+From `signoff run --release signoff/lna.toml` of 2026-12-24, with the base-emitter clamp, the 2 kV pad diodes and the rebuilt ground pair. The reverse Vbe of the other HBTs includes the base-emitter clamps, whose reverse Vbe is their drivers' forward Vbe, and was taken again with `signoff sim` of the bench at each corner after they were added to it. The older tables below are kept as the record of how the design got here.
 
 | Figure | Row limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | driver_reverse_vbe_v (V) | 1.6 | 1.19 | 1.33 | 1.22 | 1.15 |
 | ground_reverse_vbe_v (V) | 1.6 | 0.77 | 0.82 | 0.73 | 0.82 |
-| hbt_reverse_vbe_v (V) | 1.6 | 0.98 | 1.24 | 0.94 | 1.04 |
+| hbt_reverse_vbe_v (V), with the clamps | 1.6 | 1.08 | 1.24 | 1.04 | 1.12 |
 | hbt_vce_v (V), missed | 1.6 | 3.17 | 3.30 | 3.50 | 2.95 |
 | hbt_vcb_v (V) | 5.1 | 2.63 | 2.73 | 2.92 | 2.67 |
 | vcc_peak_v (V) | 5 | 2.83 | 2.94 | 3.27 | 2.52 |
