@@ -21,8 +21,8 @@ The bench prints one line for each zap as it runs, then the worst of the 14 zaps
 |---|---|
 | `driver_reverse_vbe_v` | Greatest V(e) - V(b) of a driver, from the nets `xcascode.base_p` and `base_n` and the emitter nets `e_p` and `e_n` |
 | `ground_reverse_vbe_v` | The same over zaps 13 and 14 only |
-| `hbt_reverse_vbe_v` | Greatest V(e) - V(b) of a cascode, follower or buffer sink |
-| `hbt_vce_v` | Greatest V(c) - V(e) of a driver, cascode, follower or buffer sink, collector above emitter |
+| `hbt_reverse_vbe_v` | Greatest V(e) - V(b) of a cascode, follower, buffer sink or base-emitter clamp (a clamp's is its driver's V(b) - V(e)) |
+| `hbt_vce_v` | Greatest V(c) - V(e) of a driver, cascode, follower, buffer sink or base-emitter clamp, collector above emitter |
 | `hbt_vcb_v` | Greatest V(c) - V(b) of the same HBTs |
 | `vcc_peak_v` | Peak of vcc over vss on the chip |
 | `pad_p_diode_peak_a`, `pad_n_diode_peak_a` | Greatest current, either direction, in one pad diode of rfin_p (D1, D2) or rfin_n (D3, D4) |
