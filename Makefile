@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings schematics clean
+.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings two-tone schematics clean
 
 all: netlists layouts typical
 
@@ -113,6 +113,20 @@ crossings: netlists
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1 || exit 1; \
 	  done; \
 	done
+
+# Two tones of -30 and -36 dBm each at typical, both levels at once, about
+# 12 minutes. The intercept and the product levels go to build/long/.
+LONG := benches/long.toml
+TWO_TONE_LEVELS := 14.14m 7.089m
+two-tone: netlists layouts
+	@mkdir -p build/long
+	@for level in $(TWO_TONE_LEVELS); do \
+	  $(SIGNOFF) sim $(LONG) two_tone --corner tt --at tone=$$level --out build/long/two_tone_$$level \
+	    >build/long/two_tone_$$level.log 2>&1 & \
+	done; \
+	failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
+	for level in $(TWO_TONE_LEVELS); do head -1 build/long/two_tone_$$level.log; done; \
+	exit $$failed
 
 # rewrite the generated schematics
 schematics:

@@ -36,6 +36,15 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
+* Flag a part whose kept code is an end code with its peak more than
+* 60 MHz from 5.2 GHz: the bank cannot trim it, and the tester must reject it.
+let trim_end_code = ($trim_tank eq 0) or ($trim_tank eq 7)
+let trim_flag = trim_end_code and ($trim_error gt 60e6)
+set trim_flag = "$&trim_flag"
+if trim_flag
+  echo "trim: out of range, tank code $trim_tank peaks $trim_error Hz from 5.2 GHz"
+end
+
 * apply the kept tank code
 let trim_bit2 = floor($trim_tank / 4)
 let trim_bit1 = floor($trim_tank / 2) - 2 * trim_bit2
@@ -69,7 +78,8 @@ end
 op
 let trim_vdd_v = v(supply)
 let trim_temp_c = 27 + (v(thermometer) - 1) / 0.01
-print trim_vdd_v trim_temp_c
+let trim_out_of_range = $trim_flag
+print trim_vdd_v trim_temp_c trim_out_of_range
 
 * apply the kept codes at the corner's supply and temperature
 alterparam supply_v = $trim_corner_supply

@@ -1,40 +1,4 @@
-"""Small-signal model of the amplifier
-
-One half of the differential amplifier, in its differential mode, is solved
-as a nodal network at every frequency. vcc, vss_rf and the bias lines are
-AC ground in that mode.
-
-    source ─ Rs ─ pad ─ Lb ─ bin ─┤DC block├─ base ─┐
-                   │               cascode cell      ├─ tank ─ buffer ─ out ─ mixer
-              pad, ESD                    e ─ bus ─ wire ─ Le    │
-                                                          tank cell, Lt
-
-The pad, coils, wiring, wire loads and mixer are the design's lumped values,
-read from the SPICE levels. The cascode cell (with its DC blocks, feed
-resistors and extracted wiring), the tank cell, the buffer cell and the ESD
-cell enter as admittance matrices from block simulations at the same corner
-and bias code. The differential gain is twice the half circuit's out over
-its source EMF, as the ac bench defines it, and S11 is that of one side
-against 50 ohm.
-
-Noise sources, each uncorrelated with the others:
-    source resistance at 290 K, pad, coil and wiring resistances, the ESD
-    cell's and the tank cell's conductance and the mixer's resistance at
-    the corner temperature; the drivers' collector shot noise 2 q Ic
-    (referred to the tank node through the cascode), base shot noise
-    2 q Ib, base resistance 4 k T rb and the feed resistor; the followers'
-    and the sinks' collector shot noise at the output.
-The cascodes' noise and the followers' base noise are neglected, and the
-extracted capacitances count as noiseless.
-
-IIP3 comes from the drivers' collector current against base-emitter voltage
-in a block simulation, i = g1 v + g2 v^2 + g3 v^3, with the base-emitter
-voltage that the network gives at 5.2 GHz. It neglects the charge
-nonlinearity of the junction and diffusion capacitances, second-order
-products fed back through the emitter network at the difference and double
-frequencies, the cascode's and the buffer's distortion, and the bias
-network's response to the tones.
-"""
+"""Small-signal model of the amplifier"""
 
 import numpy as np
 

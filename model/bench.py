@@ -50,6 +50,10 @@ def main():
     for code in range(8):
         print(f"model: tank code {code} peaks at {peaks[code] / 1e6:.1f} MHz at the tester")
     print(f"model: kept tank code {tank_code:03b} and bias code {bias_code:03b}")
+    flagged = trim.out_of_range(tank_code, peaks)
+    if flagged:
+        print(f"model: out of range, tank code {tank_code:03b} peaks "
+              f"{abs(peaks[tank_code] - CENTRE) / 1e6:.1f} MHz from 5.2 GHz")
     model = corner.response(tank_code, bias_code)
     model_peak_hz, model_peak_db = model.peak()
 
@@ -69,23 +73,28 @@ def main():
 
     # spread of coils and capacitors
     print("model: production trim over the coil and capacitor spread", flush=True)
-    steps, residual = trim.spread_grid(tester, corner)
-    reach_low = trim.reach(tester, corner, +1)
-    reach_high = trim.reach(tester, corner, -1)
+    mim_ratio = blocks.mim_density_ratio(os.environ["SIGNOFF_HEADER"])
+    print(f"model: the corner's MIM density is {mim_ratio:.3f} of typical", flush=True)
+    steps, residual = trim.spread_grid(tester, corner, mim_ratio)
+    reach_high = trim.reach(tester, corner, +1)
+    reach_low = trim.reach(tester, corner, -1)
 
     # figures
     report("gain_error_db", abs(model_peak_db - amplifier_peak_db))
     report("iip3_dbm", iip3)
     report("trim_residual_mhz", residual.max() / 1e6)
     report("trim_share_pct", 100 * np.mean(residual <= trim.PEAK_LIMIT_HZ))
-    report("trim_reach_low_pct", 100 * reach_low)
-    report("trim_reach_high_pct", 100 * reach_high)
+    report("trim_reach_coil_high_pct", 100 * reach_high)
+    report("trim_reach_coil_low_pct", 100 * reach_low)
+    report("trim_out_of_range", int(flagged))
+    report("mim_density_ratio", mim_ratio)
     report("model_peak_gain_db", model_peak_db)
     report("amplifier_peak_gain_db", amplifier_peak_db)
     report("model_peak_error_mhz", abs(model_peak_hz - CENTRE) / 1e6)
     report("amplifier_peak_error_mhz", abs(amplifier_peak_hz - CENTRE) / 1e6)
     report("model_nf_db", model.at(model.nf_db))
     report("amplifier_nf_db", amplifier_nf)
+    report("nf_error_db", abs(model.at(model.nf_db) - amplifier_nf))
     report("model_s11_db", model.s11_db[band].max())
     report("amplifier_s11_db", amplifier_s11[band].max())
     report("model_supply_ma", corner.supply_ma(bias_code))
@@ -113,6 +122,7 @@ def main():
         "bias_codes_supply_ma": [corner.supply_ma(code) for code in range(8)],
         "spread_steps": steps.tolist(),
         "spread_residual_mhz": (residual / 1e6).tolist(),
+        "mim_density_ratio": mim_ratio,
     }
     (folder / "model_curves.json").write_text(json.dumps(curves))
 

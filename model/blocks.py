@@ -168,6 +168,46 @@ def corner_csparams():
             "corner_vlogic": float(os.environ["SIGNOFF_VLOGIC"])}
 
 
+def mim_density_ratio(header_path):
+    """MIM capacitance density of the corner's cap library over the typical
+    one, read from the kit's corner file that the corner's header names."""
+    header = Path(header_path)
+    if not header.is_file():
+        raise BlockError(f"corner header {header} is missing")
+    sections = re.findall(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header.read_text(),
+                          re.IGNORECASE | re.MULTILINE)
+    if len(sections) != 1:
+        raise BlockError(f"corner header {header.name} names {len(sections)} cap libraries, not one")
+    library, section = sections[0]
+    densities = cap_densities(library)
+    for name in (section, "cap_typ"):
+        if name not in densities:
+            raise BlockError(f"{Path(library).name} has no density in section {name}")
+    return densities[section] / densities["cap_typ"]
+
+
+def cap_densities(library):
+    """cap_carea of each section of the kit's cap corner file."""
+    path = Path(library)
+    if not path.is_file():
+        raise BlockError(f"cap corner library {path} is missing")
+    densities = {}
+    section = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib":
+            section = words[1].lower()
+        elif words[:1] and words[0].lower() == ".endl":
+            section = None
+        else:
+            match = re.match(r"\s*\.param\s+cap_carea\s*=\s*([0-9.eE+-]+)(?:\s*\*\s*([0-9.eE+-]+))?\s*$",
+                             line, re.IGNORECASE)
+            if match and section:
+                value = float(match.group(1)) * float(match.group(2) or 1.0)
+                densities[section] = value
+    return densities
+
+
 def coil_resistance(inductance, frequency=5.2e9, quality=15.0):
     """Series resistance of the lumped coil model, fixed at its Q at 5.2 GHz."""
     return 2 * np.pi * frequency * inductance / quality

@@ -44,6 +44,12 @@ def search(tester, coil_scale=1.0, cap_scale=1.0):
     return tank_code, least_bias_code(gains), peaks
 
 
+def out_of_range(tank_code, peaks):
+    """A part that the bank cannot trim: the kept code is an end code and its
+    peak at the tester lies more than 60 MHz from 5.2 GHz."""
+    return tank_code in (0, 7) and abs(peaks[tank_code] - CENTRE) > PEAK_LIMIT_HZ
+
+
 def residual_hz(tester, corner, coil_scale=1.0, cap_scale=1.0):
     """Peak error at the corner's supply and temperature with the codes that
     the tester kept."""
@@ -52,24 +58,29 @@ def residual_hz(tester, corner, coil_scale=1.0, cap_scale=1.0):
     return abs(response.peak()[0] - CENTRE), tank_code, bias_code
 
 
-def spread_grid(tester, corner, steps=np.linspace(-0.10, 0.10, 9)):
-    """Residual over a grid of coil and capacitor deviations."""
+def spread_grid(tester, corner, mim_ratio, steps=np.linspace(-0.10, 0.10, 9)):
+    """Residual over a grid of coil deviations (rows) and capacitor
+    deviations (columns), each about its typical value. The corner's blocks
+    already hold the kit's MIM density, mim_ratio times typical, so the tank
+    capacitance is scaled by (1 + deviation) / mim_ratio."""
+    if mim_ratio <= 0:
+        raise ValueError("the MIM density ratio must be positive")
     residual = np.zeros((len(steps), len(steps)))
     for row, coil in enumerate(steps):
         for column, cap in enumerate(steps):
-            residual[row, column] = residual_hz(tester, corner, 1 + coil, 1 + cap)[0]
+            residual[row, column] = residual_hz(tester, corner, 1 + coil, (1 + cap) / mim_ratio)[0]
     return steps, residual
 
 
 def reach(tester, corner, direction, step=0.005, limit=0.30):
-    """Largest deviation of coils and capacitors together, in one direction
-    (+1 high, which lowers the frequency, or -1 low), that the bank still
-    trims within 60 MHz at every smaller deviation."""
+    """Largest deviation of the coils, in one direction (+1 high, which
+    lowers the frequency, or -1 low), with the capacitors at the corner's own
+    value, that the bank still trims within 60 MHz at every smaller
+    deviation."""
     deviation = 0.0
     while deviation + step <= limit + 1e-12:
         trial = deviation + step
-        scale = 1 + direction * trial
-        if residual_hz(tester, corner, scale, scale)[0] > PEAK_LIMIT_HZ:
+        if residual_hz(tester, corner, 1 + direction * trial)[0] > PEAK_LIMIT_HZ:
             break
         deviation = trial
     return deviation

@@ -348,3 +348,47 @@ def test_model_keeps_the_transistors_codes(corner):
     print(f"{corner}: model keeps {values['model_tank_code']:.0f} {values['model_bias_code']:.0f}, "
           f"transistors {kept[0][0]} {kept[0][1]}")
     assert (values["model_tank_code"], values["model_bias_code"]) == (int(kept[0][0]), int(kept[0][1]))
+
+
+# MIM density of the corner and the out-of-range flag
+
+CAP_LIBRARY = Path(__file__).resolve().parent / "cases" / "model" / "cornerCAP.lib"
+
+
+def corner_header(tmp_path, *sections):
+    lines = ["* run at a corner"]
+    lines += [f".lib {CAP_LIBRARY} {section}" for section in sections]
+    path = tmp_path / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("section, ratio", [("cap_wcs", 1.1), ("cap_bcs", 0.9), ("cap_typ", 1.0)])
+def test_mim_density_of_the_corner(tmp_path, section, ratio):
+    print(f"{section}: expect {ratio}")
+    assert blocks.mim_density_ratio(corner_header(tmp_path, section)) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("sections", [(), ("cap_wcs", "cap_bcs"), ("cap_odd",), ("nokit",)],
+                         ids=["none", "two", "no density", "unknown section"])
+def test_mim_density_needs_one_known_section(tmp_path, sections):
+    with pytest.raises(blocks.BlockError):
+        blocks.mim_density_ratio(corner_header(tmp_path, *sections))
+
+
+def test_mim_density_without_header_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.mim_density_ratio(tmp_path / "missing.spice")
+
+
+def test_out_of_range_only_at_an_end_beyond_60_mhz():
+    # every code above 5.2 GHz, code 000 nearest at 100 MHz, then 50 MHz
+    low = {code: 5.3e9 + 0.08e9 * code for code in range(8)}
+    assert trim.out_of_range(0, low)
+    # every code below, code 111 nearest at 70 MHz, then 50 MHz
+    high = {code: 5.1e9 - 0.08e9 * (7 - code) for code in range(8)}
+    assert not trim.out_of_range(0, {**low, 0: 5.25e9})
+    assert trim.out_of_range(7, {**high, 7: 5.13e9})
+    assert not trim.out_of_range(7, {**high, 7: 5.15e9})
+    # a middle code is never flagged, however far its peak
+    assert not trim.out_of_range(3, {**low, 3: 6.0e9})

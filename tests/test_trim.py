@@ -50,6 +50,15 @@ CASES = {
     "bias_runs_out": (0.01, 40.0, 0.25e-9, capacitance_for(5.3e9, 0.25e-9), 0.030),
 }
 
+# Parts whose bank cannot reach 5.2 GHz: every code peaks above it, or below
+# it, by more than 60 MHz, and one part at each end that the bank just reaches.
+ENDS = {
+    "high_out_of_range": (0.08, 40.0, 0.25e-9, capacitance_for(5.80e9, 0.25e-9), 0.020, 7, True),
+    "low_out_of_range": (0.08, 40.0, 0.25e-9, capacitance_for(5.05e9, 0.25e-9), 0.020, 0, True),
+    "high_within_reach": (0.08, 40.0, 0.25e-9, capacitance_for(5.59e9, 0.25e-9), 0.020, 7, False),
+    "low_within_reach": (0.08, 40.0, 0.25e-9, capacitance_for(5.17e9, 0.25e-9), 0.020, 0, False),
+}
+
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_search_keeps_the_testers_codes(ngspice, name):
@@ -79,3 +88,23 @@ def test_missing_output_fails(ngspice):
     result, values = ngspice(text)
     assert "Error: the trim search measured no gain peak" in result.stdout
     assert "trim: kept" not in result.stdout
+
+
+@pytest.mark.parametrize("name", sorted(ENDS))
+def test_flag_marks_parts_beyond_the_bank(ngspice, name):
+    *parameters, end_code, flagged = ENDS[name]
+    tank, _ = expected_codes(*parameters)
+    assert tank == end_code
+    capacitance = parameters[3] * (1 + parameters[4] * tank)
+    peak = 1 / (2 * math.pi * math.sqrt(parameters[2] * capacitance))
+    print(f"{name}: end code {tank}, peak {peak / 1e6:.0f} MHz")
+    result, values = ngspice(deck(*parameters))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert values["tank_code"] == end_code
+    assert values["trim_out_of_range"] == (1 if flagged else 0)
+    assert ("trim: out of range" in result.stdout) == flagged
+
+
+def test_middle_code_is_never_flagged(ngspice):
+    result, values = ngspice(deck(*CASES["nearest_above"]))
+    assert values["trim_out_of_range"] == 0
