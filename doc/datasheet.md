@@ -52,6 +52,7 @@ Trim each part once, at 27 C and 1.5 V, at the buffer outputs:
 1. Set bias code 100. For each tank code from 000 to 111, sweep a tone from 4.7 to 5.7 GHz in 5 MHz steps and find the gain peak.
 2. Keep the tank code whose peak lies nearest 5.2 GHz. On a tie keep the lower code.
 3. Step the bias code up from 000 and keep the first whose gain at 5.2 GHz is at least 15 dB (13 dB, 0.5 dB for the tester and 1.5 dB for the loss of gain from 27 C to 85 C). If no code reaches it, keep 111.
+4. If the kept tank code is 000 or 111 and its peak lies more than 60 MHz from 5.2 GHz, the bank cannot bring the part within the peak limit. Reject the part. The trim searches of the benches and of the model print `trim: out of range` for such a part.
 
 Every figure below is taken at the corner's own supply and temperature with the codes that this search kept at 27 C, so the drift from the tester to the corner is inside each figure. At the four corners the search keeps bias code 100. It acts on the reference current, mismatch and the passives' spread: with iref at 90 uA at ss_hot it keeps code 110, and at the crossing of fast HBTs and slow passives it keeps 000.
 

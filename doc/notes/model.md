@@ -16,6 +16,20 @@ Each deck runs twice, at the tester's 27 C and 1.5 V and at the corner's own sup
 
 The `model` bench (`python3 -m model.bench`) runs the production trim on the model at the tester's conditions, simulates the whole amplifier at the kept codes at the corner, and prints the model's peak gain against the transistors' as `gain_error_db`. It also prints `iip3_dbm`, and the trim over a 9 by 9 grid of coil and capacitor deviations from -10 % to +10 %: the worst peak error (`trim_residual_mhz`), the share of the grid within 60 MHz and the largest deviation of coils and capacitors together, beyond the corner, that the bank still trims within 60 MHz in each direction.
 
+## What the model is
+
+The model is a network model, not a set of closed-form equations. It stamps the small-signal admittance matrices of the same cell netlists that the amplifier benches simulate, so its peak gain, peak frequency, S11 and supply current agree with the whole amplifier by construction (within 0.003 dB and one 5 MHz step). `model_agreement` therefore shows that the assembly is right, not that a physical approximation holds. Its other figures are approximations and are held against the transistors where a bench can:
+
+| Figure | How the model gets it | Held against |
+|---|---|---|
+| Noise figure | Uncorrelated sources stamped into the network (below) | `.noise` of the whole amplifier at the model's codes, row `model_nf_agreement` at every corner |
+| IIP3 | The drivers' i(v) power series with the network's base-emitter drive at 5.2 GHz | The two-tone transient of the whole amplifier at tt, `make two-tone` (design note "Intercept") |
+| Spread | The tank cell's susceptance and the coils scaled | Not held against transistors; the kit's capacitor corners are the only capacitor runs on transistors |
+
+The noise sources, each uncorrelated with the others, are the source resistance at 290 K, the pad, coil and wiring resistances, the ESD cell's and the tank cell's conductance and the mixer's resistance at the corner temperature, the drivers' collector shot noise 2 q Ic (referred to the tank node through the cascode), base shot noise 2 q Ib, base resistance 4 k T rb and the feed resistor, and the followers' and the sinks' collector shot noise at the output. The cascodes' noise and the followers' base noise are neglected, and the extracted capacitances count as noiseless, so the model reads low.
+
+The intercept uses the drivers' collector current against base-emitter voltage from a forced-base sweep of the cascode cell, i = g1 v + g2 v^2 + g3 v^3. It neglects the charge nonlinearity of the junction and diffusion capacitances, the second-order products fed back through the emitter network and the shared vss_rf return at the difference and double frequencies, the cascode's and the buffer's distortion, and the bias network's response to the tones. The two-tone transient shows the effect of what it neglects.
+
 ## Problems met
 
 **Block decks took five minutes a corner.** The first deck held every block and the driver copy in one circuit and changed codes with `alterparam` and `reset`. Each reset reloaded the kit's models, and every operating point of the combined circuit needed ngspice's gmin stepping, about 2 s each for 90 analyses. The blocks now sit in five small decks that change codes, supply and temperature only by `alter` and `option temp`. Only the bias deck, which holds the MOS-heavy bias cell, still needs about 1 s an operating point, and all five decks take about 16 s.
