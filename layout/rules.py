@@ -10,6 +10,7 @@ import klayout.db as db
 
 LAYERS = {
     "activ": (1, 0),
+    "cont": (6, 0),
     "nsd_block": (7, 21),
     "psd": (14, 0),
     "nwell": (31, 0),
@@ -23,6 +24,12 @@ LAYERS = {
 }
 
 TIE_REACH_UM = 20.0
+
+# LU.d1 counts tie Activ only this far from a contact. The reach is grown
+# inside the tie in small steps, as the kit's deck does, so it follows a
+# ring around its bends instead of jumping across its hole.
+CONTACT_REACH_UM = 6.0
+CONTACT_STEPS = 30
 
 # layer, wider than (um), parallel run above (um), least space (um)
 WIDE_SPACING = [
@@ -86,17 +93,29 @@ def uncovered(area, ties, radius_dbu):
     return area - ties.minkowski_sum(disk(radius_dbu))
 
 
+def contacted_ties(layout, cell, substrate_mask):
+    """Substrate tie Activ within LU.d1's reach of a contact on it."""
+    ties = (region(layout, cell, "activ") & region(layout, cell, "psd")) - substrate_mask
+    reached = region(layout, cell, "cont") & ties
+    step = round(CONTACT_REACH_UM / CONTACT_STEPS / layout.dbu)
+    for _ in range(CONTACT_STEPS):
+        if reached.is_empty():
+            break
+        reached = reached.sized(step) & ties
+    return reached
+
+
 def tie_distance(layout, cell):
-    """Farthest distance from N+ area in the substrate to a substrate tie."""
+    """Farthest distance from N+ area in the substrate to a contacted substrate tie."""
     substrate_mask = region(layout, cell, "nwell") + region(layout, cell, "pwell_block")
     activ = region(layout, cell, "activ")
     psd = region(layout, cell, "psd")
     nplus = (activ - psd - region(layout, cell, "nsd_block")) - substrate_mask
-    ties = (activ & psd) - substrate_mask
     if nplus.is_empty():
         return None
+    ties = contacted_ties(layout, cell, substrate_mask)
     if ties.is_empty():
-        raise RuleError("N+ area in the substrate but no substrate tie")
+        raise RuleError("N+ area in the substrate but no contacted substrate tie")
 
     reach = round(TIE_REACH_UM / layout.dbu)
     violations = nplus.interacting(uncovered(nplus, ties, reach)).count()
@@ -165,7 +184,7 @@ def measure(paths, report=print):
         else:
             distance, count = ties
             tie_cells += 1
-            report(f"rules: {name}: LU.b farthest N+ from a tie {distance:.3f} um, {count} violations")
+            report(f"rules: {name}: LU.b farthest N+ from a contacted tie {distance:.3f} um, {count} violations")
             tie_worst = distance if tie_worst is None else max(tie_worst, distance)
             tie_violations += count
         least, margin, count = wide_spacing(layout, cell)

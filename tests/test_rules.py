@@ -28,6 +28,10 @@ def measure(tmp_path, *names):
     return rules.measure(paths, report=print)
 
 
+def figure_lines(text):
+    return [line for line in text.splitlines() if " = " in line]
+
+
 @pytest.mark.parametrize("name", [name for name, case in CASES.items() if "error" not in case])
 def test_known_answer(tmp_path, name):
     case = CASES[name]
@@ -49,6 +53,31 @@ def test_tie_distance_worst_in_either_order(tmp_path):
         assert figures["lub_violations"] == 1
 
 
+def test_contact_reach_worst_in_either_order(tmp_path):
+    forward = measure(tmp_path, "contact_inside", "contact_beyond")
+    backward = measure(tmp_path, "contact_beyond", "contact_inside")
+    for figures in (forward, backward):
+        assert figures["lub_worst_um"] == pytest.approx(20.1, abs=0.01)
+        assert figures["lub_violations"] == 1
+
+
+def test_uncontacted_ring_worst_in_either_order(tmp_path):
+    forward = measure(tmp_path, "ring_uncontacted", "tie_inside")
+    backward = measure(tmp_path, "tie_inside", "ring_uncontacted")
+    for figures in (forward, backward):
+        assert figures["lub_worst_um"] == pytest.approx(30.0, abs=0.01)
+        assert figures["lub_violations"] == 1
+
+
+def test_two_areas_worst_in_either_order(tmp_path):
+    boxes = CASES["two_areas"]["boxes"]
+    for order, listed in (("forward", boxes), ("backward", [boxes[1], boxes[0], *boxes[2:]])):
+        path = build(tmp_path / f"two_areas_{order}.gds", listed, f"two_areas_{order}")
+        figures = rules.measure([path], report=print)
+        assert figures["lub_worst_um"] == pytest.approx(24.0, abs=0.01)
+        assert figures["lub_violations"] == 1
+
+
 def test_spacing_worst_in_either_order(tmp_path):
     forward = measure(tmp_path, "metal1_wide_clear", "metal1_wide_close")
     backward = measure(tmp_path, "metal1_wide_close", "metal1_wide_clear")
@@ -58,9 +87,11 @@ def test_spacing_worst_in_either_order(tmp_path):
         assert figures["wide_space_violations"] == 1
 
 
-def test_no_tie_fails(tmp_path):
-    with pytest.raises(rules.RuleError, match=CASES["no_tie"]["error"]):
-        measure(tmp_path, "no_tie")
+@pytest.mark.parametrize("name", [name for name, case in CASES.items() if "error" in case])
+def test_layout_without_contacted_tie_fails(tmp_path, name):
+    print(f"{name}: {CASES[name]['about']}")
+    with pytest.raises(rules.RuleError, match=CASES[name]["error"]):
+        measure(tmp_path, name)
 
 
 def test_missing_layout_fails(tmp_path):
@@ -93,3 +124,14 @@ def test_command_prints_figures_and_fails_on_missing_file(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such layout" in result.stderr
+    assert figure_lines(result.stdout) == []
+
+
+def test_command_fails_without_contacted_tie(tmp_path):
+    ring = build(tmp_path / "ring.gds", CASES["ring_only"]["boxes"])
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "rules.py"), str(ring)],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "no contacted substrate tie" in result.stderr
+    assert figure_lines(result.stdout) == []
