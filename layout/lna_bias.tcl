@@ -84,8 +84,25 @@ set rows {
     {5 5 vss iref}
     {5 4 vss sink_ref}
 }
+
+# Row origins, with a tie strip in the gap above each row in tie_rows
+# The unit rings keep no room for a tie where rows abut, and the npn13G2
+# ring has no contact, so the array is opened at these rows for contacted
+# ptap1 strips. The gaps lie mirrored about row 9 and never between rows 8
+# and 10 or beside rows 3 and 15, so every leg keeps its centroid there.
+set tie_rows {2 6 11 15}
+set ring_top 3.58
+set tie_space 0.6
+set tie_height 0.78
+set tie_gap [expr {$tie_height + 2 * $tie_space - 0.4}]
+set row_y {}
+set y 0.0
+for {set index 0} {$index < [llength $rows]} {incr index} {
+    lappend row_y $y
+    set y [expr {$y + $pitch + ($index in $tie_rows ? $tie_gap : 0)}]
+}
 set top_row [expr {[llength $rows] - 1}]
-set array_top [expr {$top_row * $pitch}]
+set array_top [lindex $row_y end]
 
 # Emitter trunks on Metal1 left of the array, collector and base trunks on
 # Metal2 right of it
@@ -139,23 +156,36 @@ puts "lna_bias: drawing the mirror array"
 set index 0
 foreach row $rows {
     lassign $row nx count emitter collector
-    set y [expr {$index * $pitch}]
+    set y [lindex $row_y $index]
     unit_row $y $nx $count $emitter $collector
     set highest($emitter) $y
     incr index
+}
+
+# Substrate tie strips over the array's width, their Metal1 on the vss trunk
+puts "lna_bias: drawing the substrate tie strips"
+set tie_left -39.4
+foreach index [concat $tie_rows $top_row] {
+    set tie_y [expr {[lindex $row_y $index] + $ring_top + $tie_space}]
+    place strip $tie_left $tie_y
 }
 
 # Trunk spans, from the lowest to the highest row or jumper that they serve
 set bottom_bus_low -6.6
 set bottom_bus_high -4.6
 lassign $trunk(vss) left right
-rect metal1 $left $bottom_bus_low $right [expr {$array_top + 1.0}]
+rect metal1 $left $bottom_bus_low $right [expr {$tie_y + $tie_height}]
 
 # Switches: name, fingers, origin, emitter net, gate pin
-set switches {
-    {bit2 8 -52.38 14.185 emitter2 bc2}
-    {bit1 4 -50.34 28.405 emitter1 bc1}
-    {bit0 2 -49.32 42.625 emitter0 bc0}
+# Each switch sits just below an even row, so that its two Metal2 bars run
+# between rows.
+set switches {}
+foreach {name ng x row net pin} {
+    bit2 8 -52.38 2 emitter2 bc2
+    bit1 4 -50.34 4 emitter1 bc1
+    bit0 2 -49.32 6 emitter0 bc0
+} {
+    lappend switches [list $name $ng $x [expr {[lindex $row_y $row] - 0.035}] $net $pin]
 }
 foreach item $switches {
     lassign $item name ng x y net
@@ -169,7 +199,7 @@ rect metal2 $left 1.02 $right [expr {$array_top + 1.46}]
 set mirror_y 118.0
 set sink_mirror_y 100.0
 lassign $trunk(trim_sum) left right
-rect metal2 $left [expr {3 * $pitch + 1.02}] $right [expr {$mirror_y - 0.9}]
+rect metal2 $left [expr {[lindex $row_y 3] + 1.02}] $right [expr {$mirror_y - 0.9}]
 
 # Trim switches
 # Each switch hangs on the left of the emitter trunks. Its drain bar and its
@@ -353,6 +383,13 @@ rect via1 [expr {$left + 0.1}] 89.18 [expr {$right - 0.1}] 89.38
 
 set qv_y 78.0
 lassign [diode_row $qv_y 2] base_left collector_left
+
+# Tie the substrate between the two diode rows, from the vss line
+set tie_y 84.34
+place diode_strip 45.4 $tie_y
+lassign $vss_line left right
+via1 [expr {$left + 0.1}] [expr {$tie_y + 0.09}] [expr {$right - 0.1}] [expr {$tie_y + 0.69}]
+rect metal1 [expr {$right - 0.1}] [expr {$tie_y + 0.09}] 46.0 [expr {$tie_y + 0.69}]
 lassign $vsink_line left right
 rect metal1 $collector_left [expr {$qv_y + 1.01}] $right [expr {$qv_y + 1.25}]
 rect via1 [expr {$left + 0.1}] [expr {$qv_y + 1.03}] [expr {$right - 0.1}] [expr {$qv_y + 1.23}]

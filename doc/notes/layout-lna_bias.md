@@ -1,6 +1,6 @@
 # lna_bias layout
 
-The bias layout is 152.9 by 138.4 um (21,152 um², lna_bias.area_um2). It holds every device of the schematic as the kit's PCells, unchanged: 149 unit npn13G2, the three sg13_lv_nmos switches, the four sg13_hv_pmos mirror devices, the four rppd resistors and the four cap_cmim. The four capacitors lie on Metal5 and TopMetal1 over the circuit, which saves about 10,000 um² against placing them beside it.
+The bias layout is 152.9 by 145.9 um (22,304 um², lna_bias.area_um2). It holds every device of the schematic as the kit's PCells, unchanged: 149 unit npn13G2, the three sg13_lv_nmos switches, the four sg13_hv_pmos mirror devices, the four rppd resistors and the four cap_cmim. The four capacitors lie on Metal5 and TopMetal1 over the circuit, which saves about 10,000 um² against placing them beside it.
 
 The trim bits hold 12, 24 and 48 single-emitter units, so one LSB is 12 instances, and the fixed leg holds 31 units of Nx=4. The LSB grew from 8 units because the kit's mismatch model draws the area of every npn13G2 instance with its own 10 % sigma whatever its Nx, so the code step under mismatch is set by the number of instances per LSB. The schematic with 8 units gave 8.2 % as the greatest step in ten fixed-seed mismatch samples at ss_hot, against the 8 % of bias_step. Mtrim grew from 16 to 24 fingers in step with the trim sum.
 
@@ -14,7 +14,7 @@ The bit rows (80.4 um) are the widest rows of the array, 9.9 um wider than the Q
 
 ## Mirror array
 
-The array has 19 rows at a pitch of 7.11 um, the height of the unit cell, so the rows and the units in a row abut. Every row is centred on x = 0. Row 9 is the middle of the array, and every device of the array has its centroid on that row and on x = 0 exactly, weighted by emitters.
+The array has 19 rows at a pitch of 7.11 um, the height of the unit cell, so the units in a row abut and most rows abut too. The array is opened by 1.58 um above rows 2, 6, 11 and 15 for substrate tie strips (see Substrate ties below). Every row is centred on x = 0. Row 9 is the middle of the array, and every device of the array has its centroid on that row and on x = 0 exactly, weighted by emitters.
 
 | Rows from the bottom | Device | Units per row | Emitter net |
 |---|---|---|---|
@@ -29,6 +29,8 @@ The array has 19 rows at a pitch of 7.11 um, the height of the unit cell, so the
 
 The fixed leg has 31 units, an odd number, over six rows. Every other device has the same number of units in each of its rows, so the distances of its rows from row 9 cancel, and those of the six fixed rows must then cancel too. One row of six units among five rows of five would therefore leave the sixth unit's weight off the middle wherever it sat. The rows hold five units at 6, 5 and 1 rows below row 9, and six, six and four units at 1, 5 and 6 rows above it, so the sum of units times distance is zero (5 × 6 + 5 × 5 + 5 × 1 = 6 × 1 + 6 × 5 + 4 × 6).
 
+The gaps keep every centroid on row 9 because they lie in mirrored pairs about it (above rows 6 and 11, above rows 2 and 15). The fixed leg balances only while the distance of its rows 3 and 15 equals the sum of those of rows 8 and 4 (or 10 and 14). Each gap between row 9 and rows 3 or 15 therefore lies between rows 4 and 8 or between rows 10 and 14, where it adds to both, and no gap is placed next to rows 8, 9 and 10 or between rows 3 and 4 or 14 and 15.
+
 Each row has three buses of its own. Because the units abut, the PCells' base and collector pads join into continuous Metal1 lines across the rings between the units, and the emitter straps join into one Metal2 line. No via is placed over a unit.
 
 | Net | Wiring |
@@ -42,7 +44,7 @@ The collector and base lines pass under the Metal2 trunks of other nets, and the
 
 ## Trim switches
 
-The three switches stand in a column left of the emitter trunks, fingers vertical. The poly gates are joined by a bar below the fingers with one contact at its left end, where a short Metal1 stub carries the gate pin. The sources come down across the poly bar to a Metal1 vss bar that covers two ptap1 ties, and the drains go up to a Metal1 drain bar. Both bars reach their trunks on Metal2, placed in the gaps between array rows so that they cross only Metal1.
+The three switches stand in a column left of the emitter trunks, fingers vertical, each 0.035 um below row 2, 4 or 6. The poly gates are joined by a bar below the fingers with one contact at its left end, where a short Metal1 stub carries the gate pin. The sources come down across the poly bar to a Metal1 vss bar that covers two ptap1 ties, and the drains go up to a Metal1 drain bar. Both bars reach their trunks on Metal2, placed in the gaps between array rows so that they cross only Metal1.
 
 ## PMOS mirrors
 
@@ -72,7 +74,7 @@ Every port is labelled in the top cell, on metal that covers the whole label. Co
 | Port | Layer | Place |
 |---|---|---|
 | iref | Metal2 | iref trunk, (39.0, 60.5) |
-| bc2, bc1, bc0 | Metal1 | Gate stubs of the switches, (-55.13, 13.54), (-53.09, 27.76), (-52.07, 41.98) |
+| bc2, bc1, bc0 | Metal1 | Gate stubs of the switches, (-55.13, 13.54), (-53.09, 29.34), (-52.07, 43.56) |
 | vbias | Metal2 | vbias line, (87.3, 100.5) |
 | vcasc | Metal1 | Junction of Rtop and Rbottom, (86.15, 40.5) |
 | vsink | Metal2 | vsink line, (73.4, 85.5) |
@@ -83,7 +85,18 @@ You should join vss at its label, between Qb and Qv. The reason is given under G
 
 ## Substrate ties and wide metal
 
-The cell has 13 ptap1 ties: two on the vss bar of each switch and seven under the bus below the array. The npn13G2 units carry their own substrate rings. The project's own measure (`python3 layout/rules.py build/layout/lna_bias.gds`) gives 9.32 um as the farthest distance from any N+ area outside a well to a tie, with no violation of the 20 um of LU.b. The eleven ntap1 ties sit at most about 12 um from any PMOS diffusion.
+The p+ ring of an npn13G2 unit has no contact, so it is no substrate tie. Every tie of the cell is a contacted ptap1 on vss:
+
+| Tie | Size (um) | Place | Joined to vss by |
+|---|---|---|---|
+| Array strips | 78.8 by 0.78 | In the gaps above rows 2, 6, 11 and 15, and above row 18, from x = -39.4 | Its Metal1 on the vss trunk |
+| Diode strip | 26.8 by 0.78 | Between the Qv and Qb rows, from (45.4, 84.34) | Metal1 and Via1 onto the vss line |
+| Switch ties | 0.78 square | Two on the vss bar of each switch | The vss bar |
+| Bus ties | 0.78 square | Seven under the bus below the array | The bus |
+
+Each strip's Activ lies 0.6 um from the unit rings, so its pSD keeps 0.37 um from theirs (pSD.b). Every strip holds a contact row along its whole length, so the 6 um reach of LU.d1 covers all of it.
+
+The project's own measure counts a tie only within 6 um of a contact on it. It gives 17.42 um as the farthest distance from any N+ area outside a well to a tie, with no violation of the 20 um of LU.b (`python3 layout/rules.py build/layout/lna_bias.gds`, and the rules bench through `signoff sim signoff/lna.toml rules --out RUN/rules`, 2026-12-24, on commit d9bc481 with the strips drawn). That distance is set by row 9 and by row 0. Without the strips the same measure found 135 N+ areas beyond 20 um, the farthest at 115.07 um, in the top rows of the array and in the Qb and Qv rows. The eleven ntap1 ties sit at most about 12 um from any PMOS diffusion.
 
 The same measure gives 0.60 um as the least space beside a wide line, with a margin of 0.36 um and no violation. That space is the one between the trunks.
 
@@ -93,7 +106,7 @@ The extraction is capacitance only, so the drops below are hand estimates with t
 
 Qb and Qv set vbias and vsink from their Vbe, so their emitters must sit close to the ground of the drivers and sinks that copy them. Every 1 mV between them moves the copied current by about 4 %. Their emitter straps therefore join the 2 um vss line directly, and the vss pin is labelled between the two rows. The emitters of Qb (223 uA) sit 0.11 to 0.23 mV above the pin. Those of Qv (194 uA) sit 0.22 to 0.25 mV above it, because the currents of the array (310 uA) and of Rbottom (182 uA) also come up the vss line below Qv. The drivers and sinks should therefore run about 0.4 to 1.0 % above the schematic's currents.
 
-The emitters of the mirror array return through the 2.8 um vss trunk, which is fed from the bus at its lower end. Its top row sits about 0.75 mV above its lower end, but this offset is common to Qref and the legs. Weighted by current, the fixed leg's emitters lie 49 uV above those of Qref (0.19 % less current) and those of Qsink 53 uV below (0.21 % more).
+The emitters of the mirror array return through the 2.8 um vss trunk, which is fed from the bus at its lower end. Its top row sits about 0.75 mV above its lower end, but this offset is common to Qref and the legs. Weighted by current, the fixed leg's emitters lie 49 uV above those of Qref (0.19 % less current) and those of Qsink 53 uV below (0.21 % more). These drops were estimated for the array without its tie gaps. The gaps make the trunk 6.3 um (5 %) longer, which raises each drop in about that proportion.
 
 ## Results
 
@@ -110,9 +123,11 @@ The figures come from `signoff sim` runs of the bias testbench at each corner, o
 | sink_ma | 2.025 | 2.025 | 2.0187 | 2.0187 | 2.0383 | 2.0383 | 2.012 | 2.012 |
 | vcasc_ratio | 0.96756 | 0.96756 | 0.96668 | 0.96668 | 0.96683 | 0.96683 | 0.96812 | 0.96812 |
 
+After the tie strips were added, `signoff run signoff/lna_bias.toml` (2026-12-24, on commit d9bc481 with the strips drawn) gave bias_step_max_pct from 6.9144 % (ss_hot) to 6.9517 % (tt) on the extracted netlist, the same as in the table, and SIGNOFF PASS with the planted layout fault caught by LVS. The other figures of the table were not run again.
+
 bias_block_ma stays under the 1.0 mA budget at every corner, and it includes the 48 uA of the cascode stand-ins and the base currents of the loads.
 
-`signoff extract` gives 795.7 fF of wiring capacitance (lna_bias.wiring_fF). Most of it lies between the array buses and vss (iref 174 fF, trim_sum 100 fF, emitter2 60 fF). Every net of the cell carries DC only, so this capacitance does not enter the bias figures.
+`signoff extract` gives 800.2 fF of wiring capacitance (lna_bias.wiring_fF), 4.5 fF more than before the tie strips. Most of it lies between the array buses and vss (iref 174 fF, trim_sum 100 fF, emitter2 60 fF). Every net of the cell carries DC only, so this capacitance does not enter the bias figures.
 
 ## Mismatch
 
@@ -139,6 +154,10 @@ Ten samples keep the step under 8 % on both netlists, the extracted one by only 
 **No cut in a narrow via.** The Via1 from the outer contact of Rb to the vbias line was drawn over a 0.3 um strip with a 0.1 um inset, which left an area too small for a cut, and LVS reported vbias without its resistor end. The Metal1 now runs to the line and the Via1 is drawn over the line only, 0.2 um tall inside the 0.3 um strip.
 
 **Metal1 notch and enclosure.** DRC reported M1.b where the vcasc link met the corner of the via tower pad, and V1.c and V1.c1 where the Rv contact link stopped short of its via. Both links now cover their pads.
+
+**Uncontacted rings counted as ties.** An earlier version of the project's LU.b measure took every pSD Activ outside a well as a tie, including the npn13G2 rings, and reported 9.32 um. Counting only contacted tie area within 6 um of a contact, 135 N+ areas lay beyond 20 um (115.07 um at worst). The array was opened for four contacted strips and one above its top row, and a strip was placed between Qv and Qb.
+
+**Gap in the diode strip's link.** The first Metal1 link from the Via1 on the vss line to the diode strip left a 0.1 um gap at the via and stopped 0.03 um short of the strip's own Metal1, whose contacts start 0.23 um in from the Activ end. DRC reported M1.b at both places. The link now overlaps the via's Metal1 and runs 0.37 um onto the strip.
 
 **Least space beside a wide line.** An earlier version of the project's measure missed pairs in which both lines are wide and reported 2.04 um, although the Metal1 trunks of the array run 0.6 um apart over about 70 um. The present measure counts those pairs and reports the 0.60 um between the trunks.
 
