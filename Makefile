@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings schematics clean
+.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings branch-currents schematics clean
 
 all: netlists layouts typical
 
@@ -112,6 +112,24 @@ crossings: netlists
 	  for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1 || exit 1; \
 	  done; \
+	done
+
+# DC current of every drawn branch at bias code 111, at every corner
+# The bench stays out of CI, so a configuration in the run folder adds it to
+# $(CONFIG) unchanged. Its probes name the schematic's instances, hence
+# --schematic, and the extraction holds no resistance to change the DC.
+BRANCH_RUNS := build/branch_currents
+branch-currents: netlists
+	@rm -rf $(BRANCH_RUNS) && mkdir -p $(BRANCH_RUNS)
+	@echo "make branch-currents of $$(date +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)" \
+	  | tee $(BRANCH_RUNS)/run.txt
+	@printf 'include = "%s"\n\n[[bench]]\nname = "branch_currents"\ndeck = "benches/branch_currents.sp"\n' \
+	  $(CONFIG) >$(BRANCH_RUNS)/branch_currents.toml
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  echo "== branch_currents at $$corner"; \
+	  $(SIGNOFF) sim $(BRANCH_RUNS)/branch_currents.toml branch_currents --corner $$corner --schematic \
+	    --out $(BRANCH_RUNS)/$$corner >$(BRANCH_RUNS)/$$corner.log 2>&1 || { cat $(BRANCH_RUNS)/$$corner.log; exit 1; }; \
+	  grep -hE '^[a-z0-9_]+ = ' $(BRANCH_RUNS)/$$corner/spec/branch_currents/$$corner/run.log | tee $(BRANCH_RUNS)/$$corner.txt; \
 	done
 
 # rewrite the generated schematics
