@@ -84,6 +84,35 @@ The base capacitances matter most. In the testbench at tt, with the emitters gro
 
 The row `cascode_gm` asks for at least 124 mS, which is 80 % of the least schematic value (155.48 mS at ss_hot). The Vce values come from this testbench's 30 ohm loads and fixed divider. The headroom rows of the whole amplifier stay with its own bench. `signoff run signoff/lna_cascode.toml` ends SIGNOFF PASS, with no DRC violation, 30 devices and 9 ports matched in LVS, and the row met at all four corners on the extracted netlist. The testbench drives the bases from 50 ohm, so the clamp's few femtofarads leave gm unchanged within 0.01 mS. Its effect on the match and the gain of the whole amplifier is given in the design note "HBM zaps on the whole amplifier", section "Base-emitter clamp".
 
+## Current density
+
+The limits are those of the SG13G2 Process Specification (section on current density, 11 years at 105 C): Metal1 carries 1 mA per um of width above 0.36 um, Metal2 to Metal5 2 mA/um, and one Via1 to Via4 cut 0.4 mA. Neither signoff nor the kit's DRC deck checks them.
+
+The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim build/branch_currents/branch_currents.toml branch_currents --corner CORNER --schematic` at the four corners, where that configuration includes `signoff/lna.toml` unchanged and adds the bench. No code that the trim can keep draws more than 111. Each row gives the corner with the largest current. The collector and emitter currents are largest at tt, the base currents at ss_hot. Widths and cut counts were read from the built GDS with KLayout's Python. Where Metal4 and Metal5 (or Metal2 and Metal3) run together, the limit is that of one layer. The margin is the limit less the current, as a share of the limit, and every row holds for each half.
+
+| Branch | Current | Corner | Layer | Narrowest width or cuts | Limit | Margin |
+|---|---|---|---|---|---|---|
+| Tank spine, port to the comb (two cascodes each way) | 2.574 mA | tt | Metal4 and Metal5 | 3.9 um | 7.8 mA | 67 % |
+| Tank spine onto its Metal4 | 5.149 mA | tt | Via4 | 400 cuts | 160 mA | 97 % |
+| Comb finger, per cascode | 1.287 mA | tt | Metal4 and Metal5 | 2.2 um | 4.4 mA | 71 % |
+| Comb finger down to the collector bar, per cascode | 1.287 mA | tt | Via4, Via3 | 90 cuts each | 36 mA | 96 % |
+| Cascode collector bar, per cascode | 1.287 mA | tt | Metal2 (Metal3 2.0 um above it) | 1.1 um | 2.2 mA | 42 % |
+| Cascode collector bar onto the strap | 1.287 mA | tt | Via2, Via1 | 90 cuts each | 36 mA | 96 % |
+| Cascode collector strap, one finger's share | 0.129 mA | tt | Metal1 | 1.18 um | 1.18 mA | 89 % |
+| Mid node row, two drivers into their cascode | 1.289 mA | tt | Metal3 | 2.0 um | 4.0 mA | 68 % |
+| Cascode emitter onto the mid node | 1.289 mA | tt | Via2 | 135 cuts | 54 mA | 98 % |
+| Cascode emitter cuts (the PCell's), per finger | 0.129 mA | tt | Via1 | 8 cuts | 3.2 mA | 96 % |
+| Driver collector onto Metal3, per driver | 0.645 mA | tt | Via1, Via2 | 90 cuts each | 36 mA | 98 % |
+| Driver emitter up to the plane, per driver | 0.645 mA | tt | Via2, Via3 | 135 cuts each | 54 mA | 99 % |
+| Driver emitter cuts (the PCell's), per finger | 0.065 mA | tt | Via1 | 8 cuts | 3.2 mA | 98 % |
+| Emitter neck, port to each pair of rows | 2.581 mA | tt | Metal4 and Metal5 | 4.8 um | 9.6 mA | 73 % |
+| Emitter plane between its layers | 5.162 mA | tt | Via4 | 2458 cuts | 983 mA | 99 % |
+| Base feed, vbias line to the feed resistor | 0.016 mA | ss_hot | Metal2 | 0.55 um | 1.1 mA | 99 % |
+| Cascode bases, vcasc bus | 0.016 mA | ss_hot | Metal2 | 1.0 um | 2.0 mA | 99 % |
+| Base-emitter clamp | no DC | | | | | |
+
+No branch of the cell exceeds its limit. The tank and emitter ports are 2 um Metal5 labels on wider metal, and each carries the whole current of its half (5.15 and 5.16 mA at tt). The wires that the level above lands on them must therefore be at least 2.6 um of Metal4 or Metal5, or the ports must be widened.
+
 ## Problems met
 
 **The mid node was four nets.** The first layout joined each row's drivers to the cascode of the same row only, so LVS found four mid nodes per half where the schematic has one. A Metal3 bar in the gap before the cascodes now joins the rows.

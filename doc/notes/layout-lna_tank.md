@@ -122,6 +122,23 @@ With the changed schematic, `signoff run signoff/lna.toml` ended SIGNOFF OPEN, w
 
 The mismatch of the units was not simulated. Density and antenna rules were not run (signoff runs density only on cells marked for it). The amplifier's benches still simulate the tank's schematic, because `signoff/lna.toml` has no layout key for this cell yet. Neither the loop estimate nor the extracted capacitance is in them.
 
+## Current density
+
+The limits are those of the SG13G2 Process Specification (section on current density, 11 years at 105 C): Metal1 carries 1 mA per um of width above 0.36 um, Metal2 to Metal5 2 mA/um, and one Via1 to Via4 cut 0.4 mA. Neither signoff nor the kit's DRC deck checks them.
+
+The only DC path inside the cell is the load resistor of each half, which carries the drop across the tank coil's series resistance. The hold resistors carry leakage (9 nA at most) and the bank switches, the gate lines and the capacitors carry no DC. The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim build/branch_currents/branch_currents.toml branch_currents --corner CORNER --schematic` at the four corners, where that configuration includes `signoff/lna.toml` unchanged and adds the bench. The load current is largest at ff_cold. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit.
+
+| Branch | Current at ff_cold | Layer | Narrowest width or cuts | Limit | Margin |
+|---|---|---|---|---|---|
+| vcc bus under the lower fixed row, both loads | 0.126 mA | Metal3 | 4.0 um | 8.0 mA | 98 % |
+| vcc riser to a load's outer end | 0.063 mA | Metal3 | 1.8 um | 3.6 mA | 98 % |
+| Load's outer end | 0.063 mA | Metal2 | 1.2 um | 2.4 mA | 97 % |
+| Load's outer end, each via level | 0.063 mA | Via1, Via2 | 94 cuts each | 38 mA | 100 % |
+| Load's inner end up to the strip's plate | 0.063 mA | Metal2 to Metal4 | 1.1 um | 2.2 mA | 97 % |
+| Load's inner end, each via level | 0.063 mA | Via1 to Via4 | 94 cuts each | 38 mA | 100 % |
+
+The cascode's collector current (5.15 mA per side at tt) comes from the tank coil, which lands on the port. It stays out of this cell if the level above, which is not drawn yet, lands the cascode's tank wire at the same place. Otherwise it crosses the TopMetal1 sheet, 53 um wide, whose limit the rule above does not give. Either way the wiring of the level above must be sized for it.
+
 ## Problems met
 
 - A rebuild failed V3.b and V4.b near the vss risers. `load lna_tank` reopens the `.mag` of the last build, so the script painted over the old layout and left two via stacks on top of each other. The script now deletes `lna_tank.mag` before it loads the cell.
