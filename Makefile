@@ -19,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/lna_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings two-tone schematics clean
+.PHONY: all netlists layouts layout-plots schematic-plots datasheet typical test sizing crossings two-tone branch-currents schematics clean
 
 all: netlists layouts typical
 
@@ -127,6 +127,21 @@ two-tone: netlists layouts
 	failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
 	for level in $(TWO_TONE_LEVELS); do head -1 build/long/two_tone_$$level.log; done; \
 	exit $$failed
+
+# DC current of every drawn branch at bias code 111, at every corner
+# Its probes name the schematic's instances, hence --schematic, and the
+# extraction holds no resistance to change the DC.
+BRANCH_RUNS := build/branch_currents
+branch-currents: netlists
+	@rm -rf $(BRANCH_RUNS) && mkdir -p $(BRANCH_RUNS)
+	@echo "make branch-currents of $$(date +%F) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo none)" \
+	  | tee $(BRANCH_RUNS)/run.txt
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+	  echo "== branch_currents at $$corner"; \
+	  $(SIGNOFF) sim $(LONG) branch_currents --corner $$corner --schematic \
+	    --out $(BRANCH_RUNS)/$$corner >$(BRANCH_RUNS)/$$corner.log 2>&1 || { cat $(BRANCH_RUNS)/$$corner.log; exit 1; }; \
+	  grep -hE '^[a-z0-9_]+ = ' $(BRANCH_RUNS)/$$corner/spec/branch_currents/$$corner/run.log | tee $(BRANCH_RUNS)/$$corner.txt; \
+	done
 
 # rewrite the generated schematics
 schematics:
