@@ -372,7 +372,8 @@ puts "lna_bias: drawing the bias and sink diodes"
 set qb_y 91.0
 lassign [diode_row $qb_y 4] base_left collector_left
 lassign $vbias_line left right
-rect metal1 $collector_left [expr {$qb_y + 1.01}] $right [expr {$qb_y + 1.25}]
+# The collector line carries all of Qb's current, so it is drawn 0.46 um wide.
+rect metal1 $collector_left [expr {$qb_y + 1.01}] $right [expr {$qb_y + 1.47}]
 rect via1 [expr {$left + 0.1}] [expr {$qb_y + 1.03}] [expr {$right - 0.1}] [expr {$qb_y + 1.23}]
 # Rb is turned over so that both of its contacts face the diode row.
 place rb 83.4 89.0 180
@@ -391,7 +392,7 @@ lassign $vss_line left right
 via1 [expr {$left + 0.1}] [expr {$tie_y + 0.09}] [expr {$right - 0.1}] [expr {$tie_y + 0.69}]
 rect metal1 [expr {$right - 0.1}] [expr {$tie_y + 0.09}] 46.0 [expr {$tie_y + 0.69}]
 lassign $vsink_line left right
-rect metal1 $collector_left [expr {$qv_y + 1.01}] $right [expr {$qv_y + 1.25}]
+rect metal1 $collector_left [expr {$qv_y + 1.01}] $right [expr {$qv_y + 1.47}]
 rect via1 [expr {$left + 0.1}] [expr {$qv_y + 1.03}] [expr {$right - 0.1}] [expr {$qv_y + 1.23}]
 place rv 60.9 65.6
 rect metal1 $base_left [expr {$qv_y - 1.26}] 61.38 [expr {$qv_y - 1.02}]

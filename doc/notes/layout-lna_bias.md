@@ -112,7 +112,7 @@ The emitters of the mirror array return through the 2.8 um vss trunk, which is f
 
 The limits are those of the SG13G2 Process Specification (section on current density, 11 years at 105 C): Metal1 carries 1 mA per um of width above 0.36 um, Metal2 to Metal5 2 mA/um, and one Via1 to Via4 cut 0.4 mA. Neither signoff nor the kit's DRC deck checks them. The specification's Metal1 figure holds above 0.36 um, and several lines of this cell are narrower. The rows marked (n) take the same 1 mA/um for them as an estimate, which you should check against the specification's figure for narrow Metal1.
 
-The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim build/branch_currents/branch_currents.toml branch_currents --corner CORNER --schematic` at the four corners, where that configuration includes `signoff/lna.toml` unchanged and adds the bench. Every current of this cell is largest at ff_cold, so the table holds that corner. The table covers the cell as drawn at that commit. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit.
+The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim benches/long.toml branch_currents --corner CORNER --schematic` at the four corners. Every current of this cell is largest at ff_cold, so the table holds that corner. The table covers the cell as drawn at that commit. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit.
 
 | Branch | Current at ff_cold | Layer | Narrowest width or cuts | Limit | Margin |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The currents come from the operating point of the whole amplifier at bias code 1
 | Mbias drain bar and its run to the vbias line | 0.284 mA | Metal1 | 0.6 um | 0.6 mA | 53 % |
 | Mbias drain onto the vbias line | 0.284 mA | Via1 | 1 cut | 0.4 mA | 29 % |
 | vbias line | 0.284 mA | Metal2 | 0.8 um | 1.6 mA | 82 % |
-| Qb collector line, from the fourth unit to the vbias line | 0.279 mA | Metal1 | 0.24 um (n) | 0.24 mA | -16 % |
+| Qb collector line, from the fourth unit to the vbias line | 0.279 mA | Metal1 | 0.46 um | 0.46 mA | 39 % |
 | Qb collector line onto the vbias line | 0.279 mA | Via1 | 1 cut | 0.4 mA | 30 % |
 | Mtrim drain bar and its link to the trim_sum trunk | 0.207 mA | Metal1 | 0.6 um | 0.6 mA | 66 % |
 | Mtrim link onto the trim_sum trunk | 0.207 mA | Via1 | 1 cut | 0.4 mA | 48 % |
@@ -132,7 +132,7 @@ The currents come from the operating point of the whole amplifier at bias code 1
 | Mvsink drain bar | 0.200 mA | Metal1 | 0.6 um | 0.6 mA | 67 % |
 | Mvsink drain onto the vsink line | 0.200 mA | Via1 | 1 cut | 0.4 mA | 50 % |
 | vsink line | 0.200 mA | Metal2 | 0.8 um | 1.6 mA | 88 % |
-| Qv collector line, from the second unit to the vsink line | 0.198 mA | Metal1 | 0.24 um (n) | 0.24 mA | 17 % |
+| Qv collector line, from the second unit to the vsink line | 0.198 mA | Metal1 | 0.46 um | 0.46 mA | 57 % |
 | Qv collector line onto the vsink line | 0.198 mA | Via1 | 1 cut | 0.4 mA | 50 % |
 | PMOS source or drain strap, two fingers of Mbias | 0.017 mA | Metal1 | 0.16 um (n) | 0.16 mA | 89 % |
 | Qref row collector line, five units | 0.025 mA | Metal1 | 0.44 um | 0.44 mA | 94 % |
@@ -148,7 +148,7 @@ The currents come from the operating point of the whole amplifier at bias code 1
 | vcasc junction of Rtop and Rbottom | 0.218 mA | Metal1 | 2.16 um | 2.16 mA | 90 % |
 | Qb emitter strap on the vss line | 0.280 mA | Metal2 | 1.555 um | 3.1 mA | 91 % |
 
-The Qb collector line exceeds the estimate at every corner: 0.269 mA at tt, 0.261 mA at ss_cold and 0.246 mA at ss_hot against 0.24 mA. It is the 0.24 um Metal1 line at y = 92.0 to 92.25 um, from x = 69.8 um (the collector of the fourth Qb unit) to the vbias line at x = 86.9 um, 17.1 um long, which carries all four units' collector current. The segments between the units carry three quarters of it or less and stay under the estimate. The base lines, Rb and Rv carry less than 1 uA.
+The Qb collector line, which carries all four units' collector current over 17.1 um to the vbias line, was first drawn 0.24 um wide. The kit states 1 mA/um for Metal1 only above 0.36 um, and taken pro rata that width allows 0.24 mA, which the line passed at every corner (0.246 to 0.279 mA). It and the Qv line are now 0.46 um wide, with the widths above read from the script. The base lines, Rb and Rv carry less than 1 uA.
 
 ## Results
 

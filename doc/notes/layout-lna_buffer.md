@@ -40,7 +40,7 @@ The cell has 34 ptap1 ties, all under the vss rail and spines: 14 along the bott
 
 The limits are those of the SG13G2 Process Specification (section on current density, 11 years at 105 C): Metal1 carries 1 mA per um of width above 0.36 um, Metal2 to Metal5 2 mA/um, and one Via1 to Via4 cut 0.4 mA. Neither signoff nor the kit's DRC deck checks them.
 
-The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim build/branch_currents/branch_currents.toml branch_currents --corner CORNER --schematic` at each corner, where that configuration includes `signoff/lna.toml` unchanged and adds the bench. The buffer's currents are largest at ss_hot, so the table holds that corner. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit. Each row holds for each half, since the halves are mirror images.
+The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim benches/long.toml branch_currents --corner CORNER --schematic` at each corner. The buffer's currents are largest at ss_hot, so the table holds that corner. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit. Each row holds for each half, since the halves are mirror images.
 
 | Branch | Current at ss_hot | Layer | Narrowest width or cuts | Limit | Margin |
 |---|---|---|---|---|---|

@@ -88,7 +88,7 @@ The row `cascode_gm` asks for at least 124 mS, which is 80 % of the least schema
 
 The limits are those of the SG13G2 Process Specification (section on current density, 11 years at 105 C): Metal1 carries 1 mA per um of width above 0.36 um, Metal2 to Metal5 2 mA/um, and one Via1 to Via4 cut 0.4 mA. Neither signoff nor the kit's DRC deck checks them.
 
-The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim build/branch_currents/branch_currents.toml branch_currents --corner CORNER --schematic` at the four corners, where that configuration includes `signoff/lna.toml` unchanged and adds the bench. No code that the trim can keep draws more than 111. Each row gives the corner with the largest current. The collector and emitter currents are largest at tt, the base currents at ss_hot. Widths and cut counts were read from the built GDS with KLayout's Python. Where Metal4 and Metal5 (or Metal2 and Metal3) run together, the limit is that of one layer. The margin is the limit less the current, as a share of the limit, and every row holds for each half.
+The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim benches/long.toml branch_currents --corner CORNER --schematic` at the four corners. No code that the trim can keep draws more than 111. Each row gives the corner with the largest current. The collector and emitter currents are largest at tt, the base currents at ss_hot. Widths and cut counts were read from the built GDS with KLayout's Python. Where Metal4 and Metal5 (or Metal2 and Metal3) run together, the limit is that of one layer. The margin is the limit less the current, as a share of the limit, and every row holds for each half.
 
 | Branch | Current | Corner | Layer | Narrowest width or cuts | Limit | Margin |
 |---|---|---|---|---|---|---|

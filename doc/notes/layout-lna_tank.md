@@ -126,7 +126,7 @@ The mismatch of the units was not simulated. Density and antenna rules were not 
 
 The limits are those of the SG13G2 Process Specification (section on current density, 11 years at 105 C): Metal1 carries 1 mA per um of width above 0.36 um, Metal2 to Metal5 2 mA/um, and one Via1 to Via4 cut 0.4 mA. Neither signoff nor the kit's DRC deck checks them.
 
-The only DC path inside the cell is the load resistor of each half, which carries the drop across the tank coil's series resistance. The hold resistors carry leakage (9 nA at most) and the bank switches, the gate lines and the capacitors carry no DC. The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim build/branch_currents/branch_currents.toml branch_currents --corner CORNER --schematic` at the four corners, where that configuration includes `signoff/lna.toml` unchanged and adds the bench. The load current is largest at ff_cold. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit.
+The only DC path inside the cell is the load resistor of each half, which carries the drop across the tank coil's series resistance. The hold resistors carry leakage (9 nA at most) and the bank switches, the gate lines and the capacitors carry no DC. The currents come from the operating point of the whole amplifier at bias code 111 (`benches/branch_currents.sp`), run by `make branch-currents` on 2026-12-24 at commit 1648921. The target runs `signoff sim benches/long.toml branch_currents --corner CORNER --schematic` at the four corners. The load current is largest at ff_cold. Widths and cut counts were read from the built GDS with KLayout's Python. The margin is the limit less the current, as a share of the limit.
 
 | Branch | Current at ff_cold | Layer | Narrowest width or cuts | Limit | Margin |
 |---|---|---|---|---|---|
