@@ -20,7 +20,7 @@ The coils (Lb, Le, Lt) and the RF pads are lumped models with a Q of 15 at 5.2 G
 
 ## Results
 
-The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, after the production trim at 27 C and 1.5 V. The cascode, bias, tank and buffer cells are simulated from their extracted netlists (capacitance only, with the drawn emitter bus and tank loop carried as estimated series elements), and the ESD and decoupling cells from their schematics. signoff labels such a mixed netlist "schematic" in its table. Its verdict line was `SIGNOFF OPEN lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two open rows are the project's own zap rows `zap_hbt_vce` and `zap_pad_diode_reverse`, each missed after three recorded attempts and printed with its figure. Every row of the specification is met, and both planted circuit faults were caught. `signoff run --release` on each drawn cell's own configuration ended SIGNOFF PASS, with the planted layout fault caught by LVS in `lna_bias`.
+The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, after the production trim at 27 C and 1.5 V. The cascode, bias, tank and buffer cells are simulated from their extracted netlists (capacitance only, with the drawn emitter bus and tank loop carried as estimated series elements), and the ESD and decoupling cells from their schematics. signoff labels such a mixed netlist "schematic" in its table. Its verdict line was `SIGNOFF OPEN lna (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two open rows are the project's own zap rows `zap_hbt_vce`, missed after four recorded attempts, and `zap_pad_diode_reverse`, missed after three, each printed with its figure. Every row of the specification is met, and both planted circuit faults were caught. `signoff run --release` on each drawn cell's own configuration ended SIGNOFF PASS, with the planted layout fault caught by LVS in `lna_bias`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|

@@ -133,7 +133,7 @@ The `esd_rf` bench zaps the whole unpowered amplifier with a 2 kV human-body-mod
 | Peak current through the ground pair (A) | 1.30 | 1.30 | 1.30 | 1.30 | 1.33 | the same |
 | Greatest reverse voltage across a pad diode (V) | 12.90 | 12.89 | 13.10 | 12.74 | 11.28 | bv of diodevss_mod |
 
-Two figures exceed their limits. On a positive zap the upper pad diode (8.3 ohm) lifts the pad about 10 V above vcc, beyond the lower diode's breakdown, and in the zaps that run through the rail clamp and the ground pair one HBT of a two-high stack takes up to 3.5 V. Three attempts on each (larger pad diodes, a wider rail clamp and the base-emitter clamp) are recorded in the design note "HBM zaps on the whole amplifier". The pad diodes of the 4 kV class brought the reverse voltage down to 9.2 V, but their capacitance took the common mode's Rollett K below 1 near 10 GHz, so they were not kept. Both rows stand as open items. The models hold no breakdown beyond the cards, so these voltages are the stress on each junction, not a proof that it fails or survives. The zap into the clamp alone peaks vcc at 2.54 to 3.42 V, and the zap between the grounds leaves 1.61 to 1.69 V across them (esd_clamp bench, schematic).
+Two figures exceed their limits. On a positive zap the upper pad diode (8.3 ohm) lifts the pad about 10 V above vcc, beyond the lower diode's breakdown, and in the zaps that run through the rail clamp and the ground pair one HBT of a two-high stack takes up to 3.5 V. Four attempts on the Vce row (a wider rail clamp, larger pad diodes, the base-emitter clamp and a rail clamp four times wider) and three on the pad diodes' reverse voltage (larger upper diodes, larger diodes on both sides and the clamp) are recorded in the design note "HBM zaps on the whole amplifier" and its attempt records. The pad diodes of the 4 kV class brought the reverse voltage down to 9.2 V, but their capacitance took the common mode's Rollett K below 1 near 10 GHz, so they were not kept. Both rows stand as open items. The models hold no breakdown beyond the cards, so these voltages are the stress on each junction, not a proof that it fails or survives. The zap into the clamp alone peaks vcc at 2.54 to 3.42 V, and the zap between the grounds leaves 1.61 to 1.69 V across them (esd_clamp bench, schematic).
 
 ## Curves
 
