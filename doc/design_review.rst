@@ -283,3 +283,119 @@ otherwise.
        room in the common mode's stability for them.
      - Rows ``zap_ground_reverse_vbe`` (1.47 V at worst against vbe_max
        1.6 V), ``clamp_ground_hbm`` and the stability rows.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core and the model were run again from a clean clone and read as
+layout scripts, extracted netlists, model code and bench output. ngspice's
+own S-parameter analysis reproduced the benches' S11, NF and gain at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each buffer follower carried 2.03 mA through the PCell's 0.44 um
+       Metal1 collector strap with no Via1 (4.6 mA/um against 1 mA/um), and
+       the sink links, output trunk and vcc bar were 1.7 to 3 times over.
+     - Serious
+     - Via1 along every collector strap of ``lna_buffer`` onto Metal2 bars
+       (1.5 um for a follower, 0.8 um for a sink), vcc on 1.5 um of Metal3.
+       Every DC branch of the four drawn cells is tabled against the kit's
+       limits at bias code 111. The Qb and Qv collector lines of
+       ``lna_bias`` were widened from 0.24 to 0.46 um.
+     - ``make branch-currents`` and the tables in the layout notes; row
+       ``buffer_loss`` (-0.483 dB at ss_hot, extracted).
+   * - F2
+     - The project's LU.b measure took the npn13G2 cells' uncontacted p+
+       rings as ties, so lna_bias had 135 N+ areas beyond 20 um, the worst
+       at 115 um.
+     - Serious
+     - A tie is now contacted pSD Activ on the substrate, counted within
+       6 um of its contact (LU.d1), with known-answer cases. Contacted ptap1
+       strips run through the bias array.
+     - Rows ``latchup_tie_distance`` and ``latchup_violations`` on the four
+       cells, ``tests/test_rules.py``.
+   * - F3
+     - 20 mV of 10 MHz ripple gave AM sidebands at -41 dBc at tt, through
+       the bias path.
+     - Serious
+     - See G1 and G2.
+     - See G1 and G2.
+   * - F4
+     - A tank coil 5 % high at ss or 5 % low at ff leaves the peak 80 to
+       90 MHz away at an end code, and the search kept it silently.
+     - Moderate
+     - The search of the benches and the model's trim flag a part whose
+       kept code is an end code with its peak more than 60 MHz from
+       5.2 GHz, and the datasheet tells the tester to reject it and states
+       each corner's coil reach. The bank itself is unchanged, since three
+       bits and a 60 MHz window set that reach.
+     - ``trim_out_of_range`` printed by every trimmed bench and by the
+       ``model`` bench, with its figures ``trim_reach_coil_high_pct`` and
+       ``trim_reach_coil_low_pct``; ``tests/test_trim.py`` and
+       ``tests/test_model.py``.
+   * - F5
+     - The p side of each bank switch took both outer strips, so the p
+       switch nodes carried 1.5 to 4.7 % more capacitance.
+     - Minor
+     - SWITCH_FIX
+     - SWITCH_RUN
+   * - F6
+     - The model's spread grid added -10 to +10 % to a corner's capacitors,
+       which the kit's corner had already moved by 10 %.
+     - Serious for the datasheet
+     - The grid moves the capacitors from -10 to +10 % of their typical
+       value at every corner, using the corner's MIM density read from the
+       kit's cap corner file.
+     - ``model`` bench figures ``trim_residual_mhz``, ``trim_share_pct`` and
+       ``mim_density_ratio``; ``tests/test_model.py``.
+   * - F7
+     - The model's IIP3 was about 1.1 dB above a two-tone transient.
+     - Moderate
+     - A two-tone transient of the whole amplifier is a make target, and
+       the datasheet prints both figures with the model's error. The model
+       still neglects the second-order products fed back at the difference
+       and double frequencies.
+     - ``make two-tone`` (design note "Intercept").
+   * - F8
+     - The model's peak-gain agreement holds by construction, and its
+       approximations were not compared.
+     - Minor
+     - The datasheet and the model's note say what the model is and which
+       figures are approximations. The model bench prints its noise figure
+       against the whole amplifier's.
+     - Row ``model_nf_agreement`` (at most 0.25 dB) at every corner.
+
+Review of the plan for the repairs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Decoupling the PMOS mirror's gate alone leaves about -40 dBc, because
+       vcasc hands the cascode bases nearly all of the ripple.
+     - Serious
+     - SUPPLY_FIX
+     - SUPPLY_RUN
+   * - G2
+     - Driver current is the wrong measure for -60 dBc, and an AC analysis
+       cannot give the sideband.
+     - Serious
+     - Rows on the gain itself: its change for vcc 20 mV up and down, and
+       the sidebands of a -40 dBm tone under 20 mV of ripple at 10 and
+       100 MHz from a transient with an exact window.
+     - SUPPLY_ROWS
