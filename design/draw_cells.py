@@ -225,6 +225,7 @@ def tank():
     unit = f"model=cap_cmim spiceprefix=X w={BANK_SIDE}e-6 l={BANK_SIDE}e-6 m=1"
     for bit in (0, 1, 2):
         units = 2 ** bit
+        switch_w, switch_fingers = SWITCHES[bit]
         first = switch_x + 20
         hold_x = first + PITCH * units
         tops, bottoms = cap_row(sheet, [f"Cbank{bit}_p{index}" for index in range(units)], first, -360, unit)
@@ -238,8 +239,8 @@ def tank():
         sheet.wire("vss", pins["m"], (hold_x, gate_y))
 
         pins = sheet.place("sg13_lv_nmos", switch_x, gate_y,
-                           f"name=Mbank{bit} model=sg13_lv_nmos spiceprefix=X w={SWITCH_W * units}e-6 l=0.13e-6 "
-                           f"ng={SWITCH_FINGERS * units} m=1", texts=False)
+                           f"name=Mbank{bit} model=sg13_lv_nmos spiceprefix=X w={switch_w}e-6 l=0.13e-6 "
+                           f"ng={switch_fingers} m=1", texts=False)
         gate = pins["g"]
         sheet.text(f"Mbank{bit}", switch_x - 70, gate_y - 45)
         sheet.wire(f"sw{bit}_p", pins["d"], (first, -290))
@@ -267,7 +268,7 @@ def tank():
         capacitors = (f"Cbank{bit}_p0 and Cbank{bit}_n0" if units == 1 else
                       f"Cbank{bit}_p0 to Cbank{bit}_p{units - 1} and Cbank{bit}_n0 to Cbank{bit}_n{units - 1}")
         sheet.text(f"bit {bit}: {capacitors}, cap_cmim {BANK_SIDE} um square. Mbank{bit}: sg13_lv_nmos "
-                   f"{SWITCH_W * units} um in {SWITCH_FINGERS * units} fingers", 220, 340 + 35 * bit, CAPTION)
+                   f"{switch_w} um in {switch_fingers} fingers", 220, 340 + 35 * bit, CAPTION)
         last_cap = first + PITCH * (units - 1)
         switch_x = hold_x + 140
     bank_end = hold_x + 40
@@ -573,8 +574,11 @@ FIXED_SIDE = 21.13
 LOAD_W = 20
 LOAD_L = 4
 BANK_SIDE = 9
-SWITCH_W = 24
-SWITCH_FINGERS = 4
+# Bank switch of each bit: width in um and fingers. The odd finger counts
+# give each side of a switch one of its two outer strips, so the p and n
+# switch nodes carry the same diffusion. The widths keep the on-resistance of
+# the earlier 6 um fingers (24, 48 and 96 um in 4, 8 and 16 fingers).
+SWITCHES = {0: (24.3, 5), 1: (47.67, 7), 2: (95.7, 15)}
 
 # decoupling sizes
 DECOUPLING_UNITS = 4

@@ -52,7 +52,7 @@ N 280 -290 360 -290 {lab=sw0_p}
 C {sg13g2_pr/rppd.sym} 360 -245 0 0 {name=Rhold0_p model=rppd spiceprefix=X w=0.5e-6 l=40e-6 m=1 b=0 body=vss hide_texts=true}
 N 360 -275 360 -290 {lab=sw0_p}
 N 360 -215 360 -200 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=Mbank0 model=sg13_lv_nmos spiceprefix=X w=24e-6 l=0.13e-6 ng=4 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=Mbank0 model=sg13_lv_nmos spiceprefix=X w=24.3e-6 l=0.13e-6 ng=5 m=1 hide_texts=true}
 T {Mbank0} 190 -245 0 0 0.25 0.25 {}
 N 280 -230 280 -290 {lab=sw0_p}
 N 280 -170 280 -110 {lab=sw0_n}
@@ -71,7 +71,7 @@ N 360 -185 360 -200 {lab=vss}
 N -400 200 220 200 {lab=tc0}
 N 220 200 220 -200 {lab=tc0}
 N 220 -200 240 -200 {lab=tc0}
-T {bit 0: Cbank0_p0 and Cbank0_n0, cap_cmim 9 um square. Mbank0: sg13_lv_nmos 24 um in 4 fingers} 220 340 0 0 0.3 0.3 {}
+T {bit 0: Cbank0_p0 and Cbank0_n0, cap_cmim 9 um square. Mbank0: sg13_lv_nmos 24.3 um in 5 fingers} 220 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 520 -360 0 0 {name=Cbank1_p0 model=cap_cmim spiceprefix=X w=9e-6 l=9e-6 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 600 -360 0 0 {name=Cbank1_p1 model=cap_cmim spiceprefix=X w=9e-6 l=9e-6 m=1 hide_texts=true}
 N 520 -390 520 -440 {lab=tank_p}
@@ -82,7 +82,7 @@ N 520 -290 680 -290 {lab=sw1_p}
 C {sg13g2_pr/rppd.sym} 680 -245 0 0 {name=Rhold1_p model=rppd spiceprefix=X w=0.5e-6 l=40e-6 m=1 b=0 body=vss hide_texts=true}
 N 680 -275 680 -290 {lab=sw1_p}
 N 680 -215 680 -200 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=Mbank1 model=sg13_lv_nmos spiceprefix=X w=48e-6 l=0.13e-6 ng=8 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=Mbank1 model=sg13_lv_nmos spiceprefix=X w=47.67e-6 l=0.13e-6 ng=7 m=1 hide_texts=true}
 T {Mbank1} 430 -245 0 0 0.25 0.25 {}
 N 520 -230 520 -290 {lab=sw1_p}
 N 520 -170 520 -110 {lab=sw1_n}
@@ -104,7 +104,7 @@ N 680 -185 680 -200 {lab=vss}
 N -400 240 460 240 {lab=tc1}
 N 460 240 460 -200 {lab=tc1}
 N 460 -200 480 -200 {lab=tc1}
-T {bit 1: Cbank1_p0 to Cbank1_p1 and Cbank1_n0 to Cbank1_n1, cap_cmim 9 um square. Mbank1: sg13_lv_nmos 48 um in 8 fingers} 220 375 0 0 0.3 0.3 {}
+T {bit 1: Cbank1_p0 to Cbank1_p1 and Cbank1_n0 to Cbank1_n1, cap_cmim 9 um square. Mbank1: sg13_lv_nmos 47.67 um in 7 fingers} 220 375 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -360 0 0 {name=Cbank2_p0 model=cap_cmim spiceprefix=X w=9e-6 l=9e-6 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 920 -360 0 0 {name=Cbank2_p1 model=cap_cmim spiceprefix=X w=9e-6 l=9e-6 m=1 hide_texts=true}
 C {sg13g2_pr/cap_cmim.sym} 1000 -360 0 0 {name=Cbank2_p2 model=cap_cmim spiceprefix=X w=9e-6 l=9e-6 m=1 hide_texts=true}
@@ -121,7 +121,7 @@ N 840 -290 1160 -290 {lab=sw2_p}
 C {sg13g2_pr/rppd.sym} 1160 -245 0 0 {name=Rhold2_p model=rppd spiceprefix=X w=0.5e-6 l=40e-6 m=1 b=0 body=vss hide_texts=true}
 N 1160 -275 1160 -290 {lab=sw2_p}
 N 1160 -215 1160 -200 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=Mbank2 model=sg13_lv_nmos spiceprefix=X w=96e-6 l=0.13e-6 ng=16 m=1 hide_texts=true}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=Mbank2 model=sg13_lv_nmos spiceprefix=X w=95.7e-6 l=0.13e-6 ng=15 m=1 hide_texts=true}
 T {Mbank2} 750 -245 0 0 0.25 0.25 {}
 N 840 -230 840 -290 {lab=sw2_p}
 N 840 -170 840 -110 {lab=sw2_n}
@@ -149,7 +149,7 @@ N 1160 -185 1160 -200 {lab=vss}
 N -400 280 780 280 {lab=tc2}
 N 780 280 780 -200 {lab=tc2}
 N 780 -200 800 -200 {lab=tc2}
-T {bit 2: Cbank2_p0 to Cbank2_p3 and Cbank2_n0 to Cbank2_n3, cap_cmim 9 um square. Mbank2: sg13_lv_nmos 96 um in 16 fingers} 220 410 0 0 0.3 0.3 {}
+T {bit 2: Cbank2_p0 to Cbank2_p3 and Cbank2_n0 to Cbank2_n3, cap_cmim 9 um square. Mbank2: sg13_lv_nmos 95.7 um in 15 fingers} 220 410 0 0 0.3 0.3 {}
 T {one LSB unit is about 3 % of the tank after the switch's off capacitance} 220 460 0 0 0.25 0.25 {}
 T {Rhold: rppd 0.5 x 40 um, 20 kohm holds the off switch at 0 V, far above the bank's reactance} 220 490 0 0 0.25 0.25 {}
 T {switch width scales with the bit so every bit has the same Q} 220 520 0 0 0.25 0.25 {}

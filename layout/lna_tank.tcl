@@ -10,7 +10,8 @@ load lna_tank
 # Both halves are drawn by one proc with the side's sign s (-1 for p, +1 for n).
 # u is the distance from the differential axis at x = 0, and the p side takes
 # every cell flipped, so the halves are exact mirror images. The bank switches
-# straddle the axis and are drawn once.
+# straddle the axis and are drawn once, each with an odd number of fingers so
+# that each side's comb takes one of its two outer strips.
 
 # paint procedures
 # A via box gives its metals only 0.005 um of enclosure, so every via box below
@@ -52,8 +53,20 @@ set edge 47.66
 set top 44.73
 set bottom -23.33
 
-# switches on the axis: bit, fingers, bottom of the active area
-set switches {{2 16 0.5} {1 8 11.0} {0 4 16.9}}
+# switches on the axis: bit, fingers, finger width, bottom of the active area
+set switches {{2 15 6.38 0.5} {1 7 6.81 11.0} {0 5 4.86 16.9}}
+
+# inner edge of a switch's comb, 0.7 um beyond its fingers
+proc comb_edge {bit} {
+    global switches
+    foreach switch $switches {
+        lassign $switch number fingers finger base
+        if {$number == $bit} {
+            return [expr {$finger / 2 + 0.7}]
+        }
+    }
+    error "no switch $bit"
+}
 
 # bank slots from the axis outwards: column row net
 set slots {
@@ -63,9 +76,9 @@ set slots {
 
 # Metal4 tracks from the bank plates to the switch combs (bit 2, bit 1 in two
 # pieces, bit 0): u1 y1 u2 y2
-set tracks {
-    {3.7 1.0 46.8 4.0} {3.7 12.5 34.8 14.5} {20.0 5.0 22.5 14.5} {3.7 16.5 22.5 18.5}
-}
+set tracks [list \
+    [list [comb_edge 2] 1.0 46.8 4.0] [list [comb_edge 1] 12.5 34.8 14.5] {20.0 5.0 22.5 14.5} \
+    [list [comb_edge 0] 16.5 22.5 18.5]]
 
 # Via4 from the tracks up to the plates of their own net
 set plate_vias {
@@ -73,11 +86,11 @@ set plate_vias {
     {20.2 5.2 22.3 9.6} {15.0 16.7 22.3 18.3}
 }
 
-# stacks where each track meets its switch's comb
-set comb_vias {{3.8 1.1 4.6 3.9} {3.8 12.6 4.6 14.4} {3.8 16.95 4.6 18.4}}
+# stacks where each track meets its switch's comb: bit y1 y2
+set comb_vias {{2 1.1 3.9} {1 12.6 14.4} {0 16.95 18.4}}
 
-# hold resistors: centre height of each body, one for each bit
-set holds {5.25 13.25 17.85}
+# hold resistors: bit and centre height of each body
+set holds {{2 5.25} {1 13.25} {0 17.85}}
 
 proc half {s} {
     global inner unit_m5 bank_pitch bank_rows fixed_m5 fixed_pitch fixed_rows
@@ -128,16 +141,18 @@ proc half {s} {
 
     # join each switch's strips on this side into a comb
     # Source and drain strips alternate, so the p comb takes the even strips and
-    # the n comb the odd ones, the one place where the halves differ.
+    # the n comb the odd ones, the one place where the halves differ. With an
+    # odd finger count each comb holds one outer strip and as many inner ones.
     set parity [expr {$s < 0 ? 0 : 1}]
     foreach switch $switches {
-        lassign $switch bit fingers base
+        lassign $switch bit fingers finger base
         set width [expr {0.51 * $fingers + 0.3}]
+        set comb [comb_edge $bit]
         for {set strip $parity} {$strip <= $fingers} {incr strip 2} {
             set y [expr {$base + 0.07 + 0.51 * $strip}]
-            side_rect $s 2.9 $y 3.75 [expr {$y + 0.16}] metal1
+            side_rect $s [expr {$comb - 0.8}] $y [expr {$comb + 0.05}] [expr {$y + 0.16}] metal1
         }
-        side_rect $s 3.7 $base 4.7 [expr {$base + $width}] metal1
+        side_rect $s $comb $base [expr {$comb + 1.0}] [expr {$base + $width}] metal1
     }
 
     # carry the switch nodes on Metal4 to the bank plates
@@ -148,15 +163,17 @@ proc half {s} {
         side_rect $s {*}$via via4
     }
     foreach via $comb_vias {
-        lassign $via u1 y1 u2 y2
-        side_rect $s 3.7 [expr {$y1 - 0.1}] 4.7 [expr {$y2 + 0.1}] metal2 metal3
-        side_rect $s $u1 $y1 $u2 $y2 via1 via2 via3
+        lassign $via bit y1 y2
+        set comb [comb_edge $bit]
+        side_rect $s $comb [expr {$y1 - 0.1}] [expr {$comb + 1.0}] [expr {$y2 + 0.1}] metal2 metal3
+        side_rect $s [expr {$comb + 0.1}] $y1 [expr {$comb + 0.9}] $y2 via1 via2 via3
     }
 
     # hold resistors from each comb to the vss riser
-    foreach y $holds {
+    foreach hold $holds {
+        lassign $hold bit y
         side_place $s hold 90 0.25 20 25.93 $y
-        side_rect $s 4.6 [expr {$y - 0.25}] 5.6 [expr {$y + 0.25}] metal1
+        side_rect $s [expr {[comb_edge $bit] + 0.5}] [expr {$y - 0.25}] 5.6 [expr {$y + 0.25}] metal1
         side_rect $s 46.2 [expr {$y - 0.35}] 47.4 [expr {$y + 0.35}] metal1
         side_rect $s 46.6 [expr {$y - 0.2}] 47.3 [expr {$y + 0.2}] via1
     }
@@ -196,20 +213,22 @@ half 1
 
 # place the bank switches across the axis
 foreach switch $switches {
-    lassign $switch bit fingers base
+    lassign $switch bit fingers finger base
     set width [expr {0.51 * $fingers + 0.3}]
-    getcell lna_tank_switch$bit 270 child [format %.3f [expr {$width / 2}]] 3 \
+    getcell lna_tank_switch$bit 270 child [format %.3f [expr {$width / 2}]] [format %.3f [expr {$finger / 2}]] \
         parent 0 [format %.3f [expr {$base + $width / 2}]]
 }
 
 # join each switch's gates at both ends and contact them on the axis
 foreach switch $switches {
-    lassign $switch bit fingers base
+    lassign $switch bit fingers finger base
     set width [expr {0.51 * $fingers + 0.3}]
     set bar [expr {$base + $width + 0.16}]
-    rect -3.48 [expr {$base + 0.34}] -3.18 [expr {$bar + 0.3}] poly
-    rect 3.18 [expr {$base + 0.34}] 3.48 [expr {$bar + 0.3}] poly
-    rect -3.48 $bar 3.48 [expr {$bar + 0.3}] poly
+    set inner [expr {$finger / 2 + 0.18}]
+    set outer [expr {$finger / 2 + 0.48}]
+    rect -$outer [expr {$base + 0.34}] -$inner [expr {$bar + 0.3}] poly
+    rect $inner [expr {$base + 0.34}] $outer [expr {$bar + 0.3}] poly
+    rect -$outer $bar $outer [expr {$bar + 0.3}] poly
     rect -0.08 [expr {$bar + 0.07}] 0.08 [expr {$bar + 0.23}] pc
     rect -0.25 [expr {$bar + 0.02}] 0.25 [expr {$bar + 0.62}] metal1
     rect -0.2 [expr {$bar + 0.17}] 0.2 [expr {$bar + 0.67}] metal2

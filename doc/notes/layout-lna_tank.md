@@ -23,7 +23,7 @@ The bank is common-centroid about the landing, which sits at the centre of the a
 
 Bits 2 and 1 have their centroids at the array's centre. Bit 0, a single unit, is half a pitch off in each direction. The dummy strip (3 um by 20.2 um) gives the outer column the same capacitor edge at 2.8 um as the inner columns see. Both dummies have their two plates on the tank node (the bottom plate is tied to the strap through TopVia1), so LVS drops them as shorted dummies. The bank plates reach their switch over Metal4 tracks 2 to 3 um wide, with Via4 under the plates.
 
-The three switches sit on the axis, bit 2 at the bottom, then bit 1 and bit 0. Their fingers run across the axis, so every source and drain strip has one end on each side. The p side's Metal1 comb takes the even strips and the n side's comb the odd ones, which is the only place where the halves differ. The gates are joined by a poly loop around both finger ends and contacted on the axis. Each gate line has its own route along the axis: tc2 on Metal2 to the bottom edge, tc1 on Metal3 and tc0 on Metal2 to the top edge.
+The three switches sit on the axis, bit 2 at the bottom, then bit 1 and bit 0. Their fingers run across the axis, so every source and drain strip has one end on each side. The p side's Metal1 comb takes the even strips and the n side's comb the odd ones, which is the only place where the halves differ. Every switch has an odd number of fingers, so each comb takes one of the two outer strips and as many inner strips as the other. A switch turned half a turn about its centre therefore maps the p node onto the n node. The gates are joined by a poly loop around both finger ends and contacted on the axis. Each gate line has its own route along the axis: tc2 on Metal2 to the bottom edge, tc1 on Metal3 and tc0 on Metal2 to the top edge.
 
 The devices under the capacitors are as follows.
 
@@ -42,7 +42,36 @@ The devices under the capacitors are as follows.
 
 ## Schematic change
 
-The fixed capacitors are four units of 21.13 um per side in place of three of 24.4 um, so that each half is two units wide and the landings come 49.6 um apart. By the kit's cap_cmim coefficients (1.5 fF/um² and 0.04 fF/um) the four units give 2692.4 fF against 2690.8 fF, 0.06 % more. `design/draw_cells.py` still writes all fixed units of a side ahead of its load resistor. Since the sheets were drawn with wires (design note "Schematics"), the planted fault `tests/faults/bank_bits_crossed.patch` reroutes the two lower bank gates' wires instead of swapping labels.
+The fixed capacitors are four units of 21.13 um per side in place of three of 24.4 um, so that each half is two units wide and the landings come 49.6 um apart. By the kit's cap_cmim coefficients (1.5 fF/um² and 0.04 fF/um) the four units give 2692.4 fF against 2690.8 fF, 0.06 % more. `design/draw_cells.py` still writes all fixed units of a side ahead of its load resistor. Since the sheets were drawn with wires (design note "Schematics"), the planted fault `tests/faults/bank_bits_crossed.patch` reroutes the two lower bank gates' wires instead of swapping labels. The bank switches later took the odd finger counts and widths given under Bank switches, written by `design/draw_cells.py` from one table. The fault's patch carries the changed caption lines as context and plants the same crossing.
+
+## Bank switches
+
+| Switch | Width (um) | Fingers | Finger width (um) | On-resistance at tt (ohm) |
+|---|---|---|---|---|
+| Mbank2 | 95.7 | 15 | 6.38 | 6.398 |
+| Mbank1 | 47.67 | 7 | 6.81 | 12.793 |
+| Mbank0 | 24.3 | 5 | 4.86 | 25.616 |
+
+The switches had 16, 8 and 4 fingers of 6 um before, so the p comb took both outer strips of each. An outer strip carries 2.04 um² of diffusion against 1.14 um² for each side of an inner one, so every p switch node carried 1.8 um² and 12.6 um of perimeter more than its n node, about 2.8 fF.
+
+The widths were chosen so that each switch keeps its former on-resistance (6.401, 12.802 and 25.604 ohm). The kit's model gives a slightly lower resistance per um of width for longer fingers, so a plain change of finger count at the same width would have moved it by -0.4 %, -0.8 % and +1.4 %. The on-resistance was taken from a 1 kHz AC analysis at tt with the gates at vlogic, as the real part of the admittance between the two switch nodes of the extracted netlist. The total diffusion of each switch is within 0.3 um² of its former value, so the bank's capacitance with every switch off stays as it was.
+
+Two mirrored devices per switch, each with half the fingers, were tried first. They match the nodes as well, but each side then takes one outer strip of each device, so the n node gains a whole strip (1.8 um² and about 3 fF per switch node) instead of the p node losing one. The peak of code 000 fell 4.1 MHz at ss_cold, and tank_reach there dropped from 27.62 to 23.55 MHz, below its 25 MHz.
+
+The table gives the p and n switch nodes of the extracted netlist (`signoff extract signoff/lna_tank.toml lna_tank`), before (commit 4017b1b, even finger counts) and after (odd finger counts), both on 2026-12-24. Wiring is the sum of the extracted capacitors on the net, and diffusion is the sum of the switch fingers' source and drain areas and perimeters on it. The node capacitance is the node's total capacitance to every other net at 5.2 GHz, tt, code 000, with the bank's MIM units removed, taken from an AC analysis of the extracted netlist in which every other net is held at AC ground. That analysis was run by hand and is not a bench of the project.
+
+| Net | Wiring before (fF) | Wiring after (fF) | Diffusion before (um², um) | Diffusion after (um², um) | Node before (fF) | Node after (fF) |
+|---|---|---|---|---|---|---|
+| sw2_p | 45.16 | 44.68 | 20.04, 114.68 | 19.14, 108.08 | 116.69 | 115.00 |
+| sw2_n | 44.47 | 44.73 | 18.24, 102.08 | 19.14, 108.08 | 113.88 | 115.05 |
+| sw1_p | 27.14 | 26.56 | 10.92, 63.64 | 10.08, 57.44 | 64.93 | 63.19 |
+| sw1_n | 26.51 | 26.69 | 9.12, 51.04 | 10.08, 57.44 | 62.17 | 63.32 |
+| sw0_p | 14.71 | 14.60 | 6.36, 38.12 | 5.35, 31.36 | 35.64 | 34.49 |
+| sw0_n | 14.03 | 14.74 | 4.56, 25.52 | 5.35, 31.36 | 32.83 | 34.63 |
+| tank_p | 63.25 | 63.25 | | | | |
+| tank_n | 63.25 | 63.25 | | | | |
+
+The p node exceeded the n node by 2.81, 2.76 and 2.81 fF before, and by -0.05, -0.13 and -0.14 fF after. The remaining difference comes from the strip stubs, which reach the combs one strip pitch apart on the two sides. The tank nets themselves were already equal.
 
 ## Tank loop estimate
 
@@ -80,7 +109,7 @@ Each bank bit also has its Metal4 track in series when it is set. The longest, f
 
 ## Extracted capacitance
 
-Magic's extraction adds 339.5 fF of wiring capacitance to the cell (`lna_tank.wiring_fF`). The part on the tank nodes, per node, is listed below.
+Magic's extraction adds 339.5 fF of wiring capacitance to the cell (`lna_tank.wiring_fF`), the same with the odd finger counts (339.48 fF). The part on the tank nodes, per node, is listed below.
 
 | Between | fF |
 |---|---|
@@ -107,26 +136,39 @@ The row `bank_step` asks for `bank_step_min_ff` of at least 38 fF, which is 80 %
 
 ## Results
 
-The figures come from `signoff sim` runs of the bench on 2026-12-24 and from the `signoff run` of the same day, which ended SIGNOFF PASS. DRC found no violation, and LVS matched 33 devices and 7 ports.
+The schematic figures come from `signoff sim` runs of the bench on 2026-12-24 with the even finger counts. The extracted figures come from `signoff run signoff/lna_tank.toml` with the odd finger counts on the same day, which ended SIGNOFF PASS. DRC found no violation, and LVS matched 33 devices and 7 ports. The extracted figures with the even finger counts are given in parentheses.
 
 | Corner | Schematic step min | Schematic step max | Schematic at code 100 | Extracted step min | Extracted step max | Extracted at code 100 | Monotonic |
 |---|---|---|---|---|---|---|---|
-| tt | 53.34 | 55.81 | 1616.2 | 48.18 | 54.85 | 1659.9 | 1 |
-| ss_cold | 59.15 | 61.67 | 1773.9 | 53.75 | 60.63 | 1818.0 | 1 |
-| ss_hot | 58.96 | 61.49 | 1774.3 | 53.50 | 60.47 | 1818.5 | 1 |
-| ff_cold | 47.50 | 49.90 | 1457.7 | 42.65 | 49.01 | 1500.7 | 1 |
+| tt | 53.34 | 55.81 | 1616.2 | 48.51 (48.18) | 54.59 (54.85) | 1659.1 (1659.9) | 1 |
+| ss_cold | 59.15 | 61.67 | 1773.9 | 54.10 (53.75) | 60.35 (60.63) | 1817.2 (1818.0) | 1 |
+| ss_hot | 58.96 | 61.49 | 1774.3 | 53.89 (53.50) | 60.16 (60.47) | 1817.5 (1818.5) | 1 |
+| ff_cold | 47.50 | 49.90 | 1457.7 | 42.92 (42.65) | 48.79 (49.01) | 1500.0 (1500.7) | 1 |
+
+The tank sweep of the amplifier (`signoff sim signoff/lna.toml tank_sweep --corner CORNER`, 2026-12-24) places the peaks as follows, in MHz, before and after the change of finger counts. The peaks between the sweep's 2.5 MHz points were found by a parabola through the three highest points of each code's response. The rows read the sweep's own points, which gave tank_reach of 252.5, 27.5 and 30 MHz and tank_steps of 62.5, 62.5 and 65 MHz at tt, ss_cold and ff_cold, as before the change.
+
+| Corner | Code 000 | Code 011 | Code 100 | Code 111 | Least step | Reach margin |
+|---|---|---|---|---|---|---|
+| tt, before | 5452.96 | 5199.54 | 5119.15 | 4915.40 | 62.91 | 252.96 |
+| tt, after | 5452.95 | 5199.69 | 5119.03 | 4915.40 | 62.76 | 252.95 |
+| ss_cold, before | 5227.62 | 4977.60 | 4898.82 | 4698.35 | 61.97 | 27.62 |
+| ss_cold, after | 5227.60 | 4977.74 | 4898.72 | 4698.36 | 61.84 | 27.60 |
+| ff_cold, before | 5720.08 | 5461.37 | 5378.68 | 5169.96 | 64.35 | 30.04 |
+| ff_cold, after | 5720.06 | 5461.53 | 5378.55 | 5169.96 | 64.17 | 30.04 |
 
 All values are differential, in fF. On the extracted cell, bit 0's step depends on the other bits. At ff_cold it is 46.5 fF with them off and 42.65 fF with both on, because its switch nodes couple 4 fF to bit 1's and 2.3 fF to bit 2's, and those become a virtual ground once their switch closes. The largest step does not grow, so half the largest step in the trim budget is unchanged.
 
 With the changed schematic, `signoff run signoff/lna.toml` ended SIGNOFF OPEN, with only the model's row open as listed in the pending items, and the planted fault was caught.
 
-The mismatch of the units was not simulated. Density and antenna rules were not run (signoff runs density only on cells marked for it). The amplifier's benches still simulate the tank's schematic, because `signoff/lna.toml` has no layout key for this cell yet. Neither the loop estimate nor the extracted capacitance is in them.
+The mismatch of the units was not simulated. Density and antenna rules were not run (signoff runs density only on cells marked for it). The amplifier's benches simulate this cell's extracted netlist, because `signoff/lna.toml` lists its layout, and `design/lna.spice` carries the loop estimate.
 
 ## Problems met
 
 - A rebuild failed V3.b and V4.b near the vss risers. `load lna_tank` reopens the `.mag` of the last build, so the script painted over the old layout and left two via stacks on top of each other. The script now deletes `lna_tank.mag` before it loads the cell.
 - Splitting the fixed capacitors would have renumbered the bank's labels in `lna_tank.sch`, and the planted fault's patch would no longer apply. The added units' labels now take their own series.
 - With the fourth fixed unit written after the bank, the stability bench of the amplifier lost its operating point at ss_hot (a singular matrix at the cascode HBTs' substrate nodes, and gmin and source stepping failed), although nothing had changed in DC. The netlist order alone decided it, because the same devices written in the original order converge. The fixed units are therefore written together ahead of the load, as before. That operating point is fragile, and a change of the tank netlist, such as the extracted one, can trip it again.
+- Two mirrored devices per switch matched the switch nodes but raised the n nodes to the p nodes, which lowered the all-off peak 4.1 MHz and took tank_reach at ss_cold below 25 MHz (23.55 MHz). Odd finger counts, with the widths set for the former on-resistance, match the nodes with the same total diffusion. The details are under Bank switches.
+- With the odd finger counts, the tank sweep and the ac bench of the amplifier at ss_hot lost the operating point of tank code 000, bias code 100, after the trim search (gmin and source stepping and the transient operating point failed at a cascode HBT, after the HBT temperature limiting received NaN). With the even finger counts and the bias cell's new substrate tie strips, three other ac runs at ss_hot lost their operating point instead (mismatch sample 5 and the input at vcc), and before the tie strips none did. The operating point at ss_hot is fragile, as noted above. The failing operating point converges with `.option method=gear reltol=1e-4` or with `.option rshunt=1e9 gmin=1e-11` added to the deck, at 13.22 mA of supply current, the value of the design before both changes. The benches were left as they are.
 - A Metal3 vss plane was tried under the bank, to give the strap a return across the bank row as well. The partial-element model showed that it lowers the loop by only 0.13 pH per side, while it added 15 fF from bit 2's switch nodes to vss and cut the least step by 3 %. It was removed.
 - The loop inductance is set mostly by the distance between the two landings, not by the strap. The first floor plan, with three 17.25 um fixed units per row and a full dummy column, put the landings 61.4 um apart. Halves two fixed units wide bring them to 49.6 um, at the cost of a dummy strip in place of a dummy column.
 - A via box in Magic gives its metals only 0.005 um of enclosure. Every via box is therefore painted with metal at least 0.05 um larger on each side, or lies inside a larger plane.
