@@ -159,6 +159,8 @@ Ten samples keep the step under 8 % on both netlists, the extracted one by only 
 
 **Gap in the diode strip's link.** The first Metal1 link from the Via1 on the vss line to the diode strip left a 0.1 um gap at the via and stopped 0.03 um short of the strip's own Metal1, whose contacts start 0.23 um in from the Activ end. DRC reported M1.b at both places. The link now overlaps the via's Metal1 and runs 0.37 um onto the strip.
 
+**Operating point at ss_hot.** With the tie strips, three runs of the amplifier's ac bench at ss_hot (mismatch sample 5 and the input at vcc) lost their operating point, which converged before. Nothing changed in DC, since the strips only add 4.5 fF of wiring. The operating point at ss_hot is fragile, and its cause and the deck options that restore it are given in the design note "lna_tank layout", under Problems met. The benches were left as they are.
+
 **Least space beside a wide line.** An earlier version of the project's measure missed pairs in which both lines are wide and reported 2.04 um, although the Metal1 trunks of the array run 0.6 um apart over about 70 um. The present measure counts those pairs and reports the 0.60 um between the trunks.
 
 ## Not checked
