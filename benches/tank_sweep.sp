@@ -14,6 +14,11 @@ vsrc_n src_n 0 dc 0 ac 0.5 180
 rsrc_p src_p rfin_p 50
 rsrc_n src_n rfin_n 50
 
+
+* The operating point after the trim failed at ss_hot on some drawings, with
+* ngspice's source stepping stalled in the HBTs' self-heating. Gear with a
+* tighter reltol converges there.
+.option method=gear reltol=1e-4
 .control
 * curves for the datasheet go to the run folder
 set wr_singlescale

@@ -15,3 +15,7 @@ ngspice's transient operating point can also ramp the supplies (`optran 1 1 1 50
 The stability bench shunts every node to ground by 1 Gohm (at most 1.6 nA a node) in place of the fixture's 1 Tohm, and every other bench keeps the fixture's settings. Six variants were run on the failing stability run at ss_hot: KLU with 100 pS of gmin, 1 Gohm of shunt, KLU with 1 Gohm of shunt and 100 pS of gmin alone all converged and gave K between 4.193 and 4.195, while stronger pivoting and KLU with stronger pivoting failed. The 1 Gohm shunt was kept, and the stability bench then converged at all four corners (`signoff sim` of 2026-12-24).
 
 This is a fix of the simulation, not of the circuit, and it holds for the netlists as drawn now. A later change of a drawn cell can move the failure to another run, and the same options are then the first to try.
+
+## ac and tank_sweep at ss_hot after the ties and the new switches
+
+After the contacted ties were drawn through the bias array and the bank switches were redrawn with odd finger counts, the operating point at ss_hot failed again in the ac bench (plain run, and some mismatch samples and the run with the inputs at vcc) and in the tank sweep, at tank code 000 and bias code 100. ngspice reported that the HBT's temperature limiting function received NaN at a cascode, then that the transient operating point failed. The same decks at the commit before those drawings converged. `.option method=gear` alone did not help. Both decks now run with `.option method=gear reltol=1e-4`, as the headroom, tran, startup and bias benches already did, and converge at ss_hot with 13.22 mA of supply current, the figure of the earlier drawings (`signoff sim signoff/lna.toml ac --corner ss_hot`, 2026-12-24).
