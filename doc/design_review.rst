@@ -345,8 +345,12 @@ own S-parameter analysis reproduced the benches' S11, NF and gain at tt.
      - The p side of each bank switch took both outer strips, so the p
        switch nodes carried 1.5 to 4.7 % more capacitance.
      - Minor
-     - SWITCH_FIX
-     - SWITCH_RUN
+     - Each switch is one device with an odd finger count (15, 7 and 5),
+       so each side takes one outer strip, with its on-resistance within
+       0.1 %. The p and n switch nodes now differ by 0.14 fF at most.
+     - ``signoff run signoff/lna_tank.toml`` (row ``bank_step``), the p and
+       n capacitance table in the tank's layout note, rows ``tank_reach``
+       and ``tank_steps``.
    * - F6
      - The model's spread grid added -10 to +10 % to a corner's capacitors,
        which the kit's corner had already moved by 10 %.
@@ -363,7 +367,8 @@ own S-parameter analysis reproduced the benches' S11, NF and gain at tt.
        the datasheet prints both figures with the model's error. The model
        still neglects the second-order products fed back at the difference
        and double frequencies.
-     - ``make two-tone`` (design note "Intercept").
+     - ``make two-tone``: -7.31 dBm at tt against the model's -6.07 dBm
+       (datasheet, "What is not covered").
    * - F8
      - The model's peak-gain agreement holds by construction, and its
        approximations were not compared.
@@ -389,8 +394,10 @@ Review of the plan for the repairs
      - Decoupling the PMOS mirror's gate alone leaves about -40 dBc, because
        vcasc hands the cascode bases nearly all of the ripple.
      - Serious
-     - SUPPLY_FIX
-     - SUPPLY_RUN
+     - Not built yet. A flipped voltage follower on a filtered divider tap
+       was tried on copies of the schematic (design note "Supply
+       rejection").
+     - Open item ``supply_rejection``.
    * - G2
      - Driver current is the wrong measure for -60 dBc, and an AC analysis
        cannot give the sideband.
@@ -398,4 +405,4 @@ Review of the plan for the repairs
      - Rows on the gain itself: its change for vcc 20 mV up and down, and
        the sidebands of a -40 dBm tone under 20 mV of ripple at 10 and
        100 MHz from a transient with an exact window.
-     - SUPPLY_ROWS
+     - Open item ``supply_rejection``; the rows come with the fix.

@@ -37,25 +37,26 @@ The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, aft
 | Kept tank code, bias code | | 011, 100 | 000, 100 | 000, 100 | 110, 100 |
 | Model's peak gain against the transistors (dB) | at most 1 | 0.002 | 0.002 | 0.002 | 0.002 |
 | IIP3, model (dBm) | at least -12, stretch | -6.1 | -5.6 | -5.0 | -7.4 |
-| Worst peak error after trim over the 10 % spread, model (MHz) | printed | 200 | 405 | 410 | 480 |
+| IIP3, two-tone transient on transistors (dBm) | at least -12, stretch | -7.3 | | | |
+| Worst peak error after trim over the 10 % spread about typical, model (MHz) | printed | 200 | 195 | 200 | 210 |
 | Greatest reverse Vbe of a driver in a 2 kV zap (V) | at most 1.6 | 1.19 | 1.33 | 1.22 | 1.15 |
 | Greatest Vce of any HBT in a 2 kV zap (V) | at most 1.6, open | 3.17 | 3.30 | 3.50 | 2.95 |
 | Greatest reverse voltage across a pad diode in a 2 kV zap (V) | at most 11.28, open | 12.90 | 12.89 | 13.10 | 12.74 |
 
 The supply current at tt is also the specification's row at the reset codes, because the typical part keeps bias code 100. Ten fixed-seed mismatch samples at tt gave 15.11 to 15.30 dB of gain and at most 0.07 dB of imbalance between the halves. Ten samples at ss_hot kept bias codes 100 and 101 and gave 13.81 to 14.09 dB, and the greatest bias step among them was 7.995 %, against the row's 8 %. With iref at 90 and 110 uA at ss_hot the search kept codes 110 and 011 and the gain was 13.87 and 14.00 dB.
 
-The Python model in `model/` takes its parameters from block simulations of the cells at each corner and agrees with the whole amplifier on peak gain within 0.003 dB. Run on the model, the production trim leaves 65 to 85 % of a grid of coil and capacitor deviations from -10 % to +10 % within 60 MHz. At ss and ff the bank trims only 1.5 % of further deviation beyond the kit's corners in the direction that the corner leans (design note "Python model" and the datasheet).
+The Python model in `model/` takes its parameters from block simulations of the cells at each corner and agrees with the whole amplifier on peak gain within 0.003 dB. Run on the model, the production trim leaves 85 to 89 % of a grid of coil and capacitor deviations from -10 % to +10 % of their typical values within 60 MHz. At ss the bank trims only 3.5 to 4 % of coil deviation upwards and at ff 4 % downwards, and the trim flags a part beyond that (the datasheet). The model's IIP3 is 1.2 dB above a two-tone transient of the transistors at tt. The bias path's supply rejection is not yet mended and stands as the open item `supply_rejection` (design note "Supply rejection").
 
 The datasheet, written for the chip designer who places the macro, is `doc/datasheet.md`. It holds the electrical characteristics over the corners, the trim procedure, the ESD figures, the curves, the schematics and the layouts.
 
 | Drawn cell | Area (um2) | Extracted wiring (fF) | Verdict of its own configuration, `--release` |
 |---|---|---|---|
 | `lna_cascode` | 10652 | 561.4 | SIGNOFF PASS |
-| `lna_bias` | 21152 | 795.7 | SIGNOFF PASS, with the planted layout fault caught by LVS |
+| `lna_bias` | 22304 | 800.2 | SIGNOFF PASS, with the planted layout fault caught by LVS |
 | `lna_tank` | 7650 | 339.5 | SIGNOFF PASS |
-| `lna_buffer` | 1791 | 56.1 | SIGNOFF PASS |
+| `lna_buffer` | 1791 | 66.7 | SIGNOFF PASS |
 
-The project's own measures of two of the kit's rules on the four GDS files gave a farthest N+ area 11.66 um from a substrate tie (LU.b, at most 20 um) and a least space beside a wide line 0.09 um above its rule, with no violation of either.
+The project's own measures of two of the kit's rules on the four GDS files gave a farthest N+ area 17.42 um from a contacted substrate tie (LU.b, at most 20 um, a tie counted only within 6 um of its contact as LU.d1 allows, `signoff sim signoff/lna.toml rules` of 2026-12-24) and a least space beside a wide line 0.09 um above its rule, with no violation of either.
 
 ![lna_cascode layout](doc/plots/layout_lna_cascode.png)
 ![lna_bias layout](doc/plots/layout_lna_bias.png)

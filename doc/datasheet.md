@@ -69,7 +69,8 @@ Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425
 | Worst differential S11, 5.15 to 5.35 GHz | -13.48 | -12.62 | -10.47 | dB | at most -8 | extracted |
 | Gain change from small signal to -24 dBm | 0.13 | 0.14 | 0.16 | dB | at most 1 | extracted, transient |
 | Transient gain at -40 dBm | 13.81 | 15.14 | 15.95 | dB | at least 13 | extracted, transient |
-| Input third-order intercept | -7.45 | -6.07 | -5.01 | dBm | at least -12 (stretch) | model |
+| Input third-order intercept, model | -7.45 | -6.07 | -5.01 | dBm | at least -12 (stretch) | model |
+| Input third-order intercept, two-tone transient at tt | | -7.31 | | dBm | at least -12 (stretch) | transistors, `make two-tone` |
 | Least Rollett K, 100 MHz to 10 GHz, worse mode | 1.81 | 2.11 | 2.33 | | above 1 | extracted |
 | Greatest magnitude of delta, worse mode | 0.49 | 0.54 | 0.60 | | below 1 | extracted |
 | Supply current at tt, 1.5 V, 27 C, bias code 100 | | 13.51 | | mA | at most 19 | extracted |
@@ -89,6 +90,10 @@ Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425
 
 At the tester's 27 C the process corners differ little in gain at one current, so the search keeps bias code 100 at all four corners. The tank codes kept are 011 at tt, 000 at ss_cold and ss_hot and 110 at ff_cold. With iref at 90 and 110 uA at ss_hot the search keeps bias codes 110 and 011, and the ten mismatch samples at ss_hot keep 100 or 101. The transient gain and compression come from single-tone transients of the whole amplifier. ngspice's devices are silent in transient, so the noise figure is from `.noise` alone.
 
+## The model
+
+The Python model in `model/` is a network model. It stamps the small-signal admittance matrices of the same cell netlists that the testbenches simulate, from block simulations at each corner, so its peak gain, peak frequency, S11 and supply current agree with the whole amplifier by construction, within 0.001 dB on peak gain. Its noise figure, its IIP3 and its spread study are approximations. The noise figure leaves out the cascodes' and the followers' base noise and reads 0.02 to 0.16 dB low against `.noise` (row `model_nf_agreement`, at most 0.25 dB). The IIP3 leaves out second-order feedback and reads 1.2 dB high against the two-tone transient at tt. The spread study scales the tank cell's susceptance and the coils.
+
 ## Supply current after trim
 
 From the ac bench of `signoff run --release signoff/lna.toml` of 2026-12-24, with the codes kept at 27 C, at the corner's own supply and temperature (extracted):
@@ -104,16 +109,16 @@ The reference current into `iref` is not included. The supply current changes by
 
 ## Trimmable spread
 
-The model (`model` bench) runs the production trim on each corner's block simulations, with every coil and the tank's capacitance moved together over a grid from -10 % to +10 % on top of the kit's corner, and measures the peak error at the corner's own supply and temperature. From `make datasheet` of 2026-12-24:
+The model (`model` bench) runs the production trim on each corner's block simulations over a 9 by 9 grid of coil deviations and capacitor deviations, each from -10 % to +10 % of its typical value, and measures the peak error at the corner's own supply and temperature. The coils move alone in one direction of the grid and the capacitors alone in the other. The kit's capacitor corners already hold the MIM density at 1.1 (ss) and 0.9 (ff) of typical, so the grid's capacitor values are the same at every corner. The model scales the tank cell's whole susceptance, so the switch and wiring capacitance move with the MIM. From the `model` bench at each corner, `signoff sim signoff/lna.toml model`, 2026-12-24 at commit 44f676e:
 
-| Corner | Worst peak error over the grid (MHz) | Share of the grid within 60 MHz | Further deviation trimmed within 60 MHz, coils and capacitors high | The same, low |
+| Corner | Worst peak error over the grid (MHz) | Share of the grid within 60 MHz | Coil deviation trimmed within 60 MHz, high | The same, low |
 |---|---|---|---|---|
-| tt | 200 | 85 % | 6.5 % | 7.0 % |
-| ss_cold | 405 | 65 % | 1.5 % | 11.5 % |
-| ss_hot | 410 | 65 % | 1.5 % | 12.0 % |
-| ff_cold | 480 | 65 % | 12.5 % | 1.5 % |
+| tt | 200 | 85 % | 14.0 % | 14.5 % |
+| ss_cold | 195 | 86 % | 4.0 % | 23.0 % |
+| ss_hot | 200 | 89 % | 3.5 % | 23.5 % |
+| ff_cold | 210 | 85 % | 26.5 % | 4.0 % |
 
-The bank is centred on the kit's own corners, so at ss and ff it has only 1.5 % of coil and capacitor deviation to spare beyond them, in the direction that the corner already leans. Coils or capacitors that deviate further in that direction leave the peak more than 60 MHz from 5.2 GHz after trim. If your coils are not held within that, widen the bank.
+The coil columns hold the capacitors at the corner's own value. The bank is centred on the kit's own corners, so at ss it trims only 3.5 to 4 % of coil deviation upwards, and at ff only 4 % downwards. A part whose coils deviate further in that direction keeps an end code with its peak more than 60 MHz from 5.2 GHz, and the trim search flags it (step 4 of the trim procedure). If your coils are not held within that, widen the bank.
 
 ## ESD
 
@@ -137,7 +142,7 @@ Two figures exceed their limits. On a positive zap the upper pad diode (8.3 ohm)
 
 ## Curves
 
-The curves come from `make datasheet`, which runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, writes the run's date and commit into `build/datasheet/run.txt`, and draws the plots with `doc/plots/make_plots.py`. The plots here are from `make datasheet` of 2026-12-24 at commit 8ec2cf0, whose circuits are those of this release. Transistor curves are from the extracted drawn cells with the ESD and decoupling cells as schematics. Model curves say so.
+The curves come from `make datasheet`, which runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, writes the run's date and commit into `build/datasheet/run.txt`, and draws the plots with `doc/plots/make_plots.py`. The curves from the model, stability and tank sweep runs here are from the same benches run on 2026-12-24 at commit 44f676e (the model at ss_hot at the next commit, whose only change converges its whole-amplifier deck), and `doc/plots/make_plots.py` drew them. Transistor curves are from the extracted drawn cells with the ESD and decoupling cells as schematics. Model curves say so.
 
 ![Gain at every tank code](plots/gain_tank_codes.png)
 
@@ -159,7 +164,7 @@ Rollett K and the magnitude of delta after trim at tt, from 100 MHz to 10 GHz, i
 
 ![Trim residual over the spread](plots/trim_residual.png)
 
-Peak error after the production trim, at each corner's own supply and temperature, over coil and capacitor deviations from -10 % to +10 % on top of the kit's corner (model). The white line is 60 MHz.
+Peak error after the production trim, at each corner's own supply and temperature, over coil and capacitor deviations from -10 % to +10 % of their typical values (model). The white line is 60 MHz.
 
 ![Model against the transistors](plots/model_vs_transistors.png)
 
@@ -207,9 +212,9 @@ The four drawn cells are Magic Tcl scripts in `layout/`, built by `make layouts`
 | Cell | Area (um2) | Extracted wiring (fF) | Block row of its own configuration |
 |---|---|---|---|
 | `lna_cascode` | 10652 | 561.4 | `cascode_gm`, at least 124 mS |
-| `lna_bias` | 21152 | 795.7 | `bias_step`, at most 8 % |
+| `lna_bias` | 22304 | 800.2 | `bias_step`, at most 8 % |
 | `lna_tank` | 7650 | 339.5 | `bank_step`, least capacitance step at least 38 fF |
-| `lna_buffer` | 1791 | 56.1 | `buffer_loss`, at least -0.5 dB |
+| `lna_buffer` | 1791 | 66.7 | `buffer_loss`, at least -0.5 dB |
 
 ![lna_cascode layout](plots/layout_lna_cascode.png)
 ![lna_bias layout](plots/layout_lna_bias.png)
@@ -224,4 +229,5 @@ Extraction holds capacitance only. The drawn tank loop (7.5 pH and 0.03 ohm per 
 - Rows are simulated at four corners (tt; ss at 1.425 V and -20 C and 85 C; ff at 1.575 V and -20 C). Each block's shortest bench was run once outside CI at the crossings of the ranges (design note "Crossings"). At the crossing of slow HBTs and fast passives at 27 C, no bias code reaches the trim's 15 dB. Code 111 gives 14.41 dB there, which meets 13 dB but leaves no guard for 85 C. This stands as an open item.
 - Mismatch is simulated in ten fixed-seed samples at tt and at ss_hot.
 - ngspice's HBT and MOS models have no breakdown beyond what the cards hold, so the ESD figures above are the stress on each junction, not a proof that it survives.
-- Linearity is given as the model's IIP3 and as the transistors' compression at -24 dBm. No two-tone transient of the whole amplifier was run.
+- Linearity is given as the model's IIP3 at every corner, the transistors' compression at -24 dBm, and one two-tone transient of the whole amplifier at tt. The two-tone run (tones at 5.195 and 5.205 GHz, -30 and -36 dBm each, an exact 200 ns window with 2 ps steps) gave -7.31 and -7.21 dBm, with third-order products rising 3.03 dB a dB, and the lower product 0.2 to 0.4 dB above the upper. The model's -6.07 dBm is therefore 1.2 dB optimistic at tt, because it leaves out the second-order products fed back through the emitter network and the bias feed. The run was made with `signoff sim benches/long.toml two_tone` on 2026-12-24 on the drawn cells of commit b17b84b, before the buffer, bias and tank redraws of this release, which move no RF node by more than a few femtofarads. `make two-tone` repeats it.
+- Supply rejection is not yet mended. 20 mV of supply ripple at 10 and 100 MHz puts sidebands near -41 and -35 dBc on a -40 dBm tone, and 20 mV of static supply change moves the gain 0.16 to 0.29 % (design note "Supply rejection", draft testbenches). Keep the supply of the macro quiet until that is built.

@@ -14,7 +14,7 @@ The model in `model/` solves one half of the amplifier in its differential mode 
 
 Each deck runs twice, at the tester's 27 C and 1.5 V and at the corner's own supply and temperature. The drawn cells enter through their extracted netlists, because the bench lists all six cells in `cell` and the decks include `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Each port's admittance comes from one excitation a port, as Y = I V^-1, so a port voltage that differs slightly from its source's does not matter. The blocks are simulated at 31 frequencies and interpolated by a natural cubic spline.
 
-The `model` bench (`python3 -m model.bench`) runs the production trim on the model at the tester's conditions, simulates the whole amplifier at the kept codes at the corner, and prints the model's peak gain against the transistors' as `gain_error_db`. It also prints `iip3_dbm`, and the trim over a 9 by 9 grid of coil and capacitor deviations from -10 % to +10 %: the worst peak error (`trim_residual_mhz`), the share of the grid within 60 MHz and the largest deviation of coils and capacitors together, beyond the corner, that the bank still trims within 60 MHz in each direction.
+The `model` bench (`python3 -m model.bench`) runs the production trim on the model at the tester's conditions, simulates the whole amplifier at the kept codes at the corner, and prints the model's peak gain against the transistors' as `gain_error_db`. It also prints `iip3_dbm`, `nf_error_db` against the whole amplifier's `.noise`, and the trim over a 9 by 9 grid of coil deviations and capacitor deviations, each from -10 % to +10 % of its typical value: the worst peak error (`trim_residual_mhz`), the share of the grid within 60 MHz, the largest coil deviation that the bank still trims within 60 MHz in each direction with the capacitors at the corner's own value, and `trim_out_of_range` for a part whose kept tank code is an end code with its peak more than 60 MHz from 5.2 GHz.
 
 ## What the model is
 
@@ -23,8 +23,8 @@ The model is a network model, not a set of closed-form equations. It stamps the 
 | Figure | How the model gets it | Held against |
 |---|---|---|
 | Noise figure | Uncorrelated sources stamped into the network (below) | `.noise` of the whole amplifier at the model's codes, row `model_nf_agreement` at every corner |
-| IIP3 | The drivers' i(v) power series with the network's base-emitter drive at 5.2 GHz | The two-tone transient of the whole amplifier at tt, `make two-tone` (design note "Intercept") |
-| Spread | The tank cell's susceptance and the coils scaled | Not held against transistors; the kit's capacitor corners are the only capacitor runs on transistors |
+| IIP3 | The drivers' i(v) power series with the network's base-emitter drive at 5.2 GHz | The two-tone transient of the whole amplifier at tt, `make two-tone`: -7.31 dBm against -6.07 dBm (datasheet, "What is not covered") |
+| Spread | The tank cell's susceptance and the coils scaled, the capacitors about their typical value with the corner's MIM density read from the kit's cap corner file | Not held against transistors. The kit's capacitor corners are the only capacitor runs on transistors |
 
 The noise sources, each uncorrelated with the others, are the source resistance at 290 K, the pad, coil and wiring resistances, the ESD cell's and the tank cell's conductance and the mixer's resistance at the corner temperature, the drivers' collector shot noise 2 q Ic (referred to the tank node through the cascode), base shot noise 2 q Ib, base resistance 4 k T rb and the feed resistor, and the followers' and the sinks' collector shot noise at the output. The cascodes' noise and the followers' base noise are neglected, and the extracted capacitances count as noiseless, so the model reads low.
 
@@ -36,4 +36,4 @@ The intercept uses the drivers' collector current against base-emitter voltage f
 
 **Driver current 4.6 % high.** With ideal supply and ground, the bias deck gave 4.61 mA a side at tt, against 4.31 mA in the amplifier. The bond wires lift the core's ground by about 7 mV and the emitters by as much through vss_rf, and the bias cell's output against its own ground fell with it. The bias deck now has the fixture's 0.5 ohm bond resistances and the coils' and wiring's series resistance in the tank and emitter feeds, and hands the cascode deck its levels against the emitter. The supply current then agreed with the amplifier's to 0.01 %.
 
-**Noise figure 0.35 dB low.** With only the source, passive losses and the drivers' shot and base-resistance noise, the model gave 1.40 dB at tt against 1.75 dB from `.noise`. The feed resistors (5.0 kohm, from the drop across them at the drivers' base current) and the followers' and sinks' shot noise at the output were added, and the model now gives 1.68 dB. The rest is the cascodes' and the followers' base noise, which the model neglects.
+**Noise figure 0.35 dB low.** With only the source, passive losses and the drivers' shot and base-resistance noise, the model gave 1.40 dB at tt against 1.75 dB from `.noise`. The feed resistors (5.0 kohm, from the drop across them at the drivers' base current) and the followers' and sinks' shot noise at the output were added, and the model then gave 1.70 dB against 1.77 dB (`model` bench at tt, `signoff sim signoff/lna.toml model --corner tt`, 2026-12-24 at commit 44f676e). The rest is the cascodes' and the followers' base noise, which the model neglects.
