@@ -17,6 +17,10 @@ vsrc_n src_n 0 dc {vin_cm} ac 0.5 180
 rsrc_p src_p rfin_p 50 noisy=0
 rsrc_n src_n rfin_n 50 noisy=0
 
+
+* Gear with a tighter reltol, as in the ac bench, because the operating
+* point at ss_hot fails without it on the present drawings.
+.option method=gear reltol=1e-4
 .control
 .include $ROOT/benches/trim.ctl
 

@@ -18,4 +18,4 @@ This is a fix of the simulation, not of the circuit, and it holds for the netlis
 
 ## ac and tank_sweep at ss_hot after the ties and the new switches
 
-After the contacted ties were drawn through the bias array and the bank switches were redrawn with odd finger counts, the operating point at ss_hot failed again in the ac bench (plain run, and some mismatch samples and the run with the inputs at vcc) and in the tank sweep, at tank code 000 and bias code 100. ngspice reported that the HBT's temperature limiting function received NaN at a cascode, then that the transient operating point failed. The same decks at the commit before those drawings converged. `.option method=gear` alone did not help. Both decks now run with `.option method=gear reltol=1e-4`, as the headroom, tran, startup and bias benches already did, and converge at ss_hot with 13.22 mA of supply current, the figure of the earlier drawings (`signoff sim signoff/lna.toml ac --corner ss_hot`, 2026-12-24).
+After the contacted ties were drawn through the bias array and the bank switches were redrawn with odd finger counts, the operating point at ss_hot failed again in the ac bench (plain run, and some mismatch samples and the run with the inputs at vcc), in the noise bench, in the model's whole-amplifier deck and in the tank sweep, at tank code 000 and bias code 100. ngspice reported that the HBT's temperature limiting function received NaN at a cascode, then that the transient operating point failed. The same decks at the commit before those drawings converged. `.option method=gear` alone did not help. These decks now run with `.option method=gear reltol=1e-4`, as the headroom, tran, startup and bias benches already did, and converge at ss_hot with 13.22 mA of supply current, the figure of the earlier drawings (`signoff sim signoff/lna.toml ac --corner ss_hot`, 2026-12-24).
