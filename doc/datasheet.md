@@ -81,7 +81,7 @@ Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425
 | Gain at ss_hot with iref at 90 and 110 uA | 13.87 | | 14.00 | dB | at least 13 | extracted |
 | Gain and S11 with the RF inputs at vcc | 13.82, -13.47 | | 15.95, -10.48 | dB | 13, -8 | extracted |
 | Bias step between adjacent codes | 6.91 | 6.95 | 6.95 | % | at most 8 | extracted |
-| Bias step, ten mismatch samples at ss_hot | 6.73 | | 7.995 | % | at most 8 | extracted |
+| Bias step, ten mismatch samples at ss_hot | 6.73 | | 7.995 | % | at most 8 | extracted, before the tie strips. With them, sample 7 gives 8.015 %, an open item |
 | Driver current at code 000 and 111 against code 100 | -27.8, 20.6 | -27.8, 20.9 | -27.6, 20.9 | % | -20, 20 | extracted |
 | Least driver Vce, greatest cascode Vce, least sink Vce with the -24 dBm tone | 0.51, 0.84, 0.45 | 0.63, 0.89, 0.58 | 0.67, 0.95, 0.61 | V | 0.4, 1.1, 0.4 | extracted |
 | Buffer gain into the mixer load | -0.47 | -0.34 | -0.24 | dB | at least -0.5 | extracted |

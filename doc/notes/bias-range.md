@@ -30,3 +30,7 @@ The range is then placed from its top. The slowest part that the trim must rescu
 ## Tool note
 
 On the extracted netlist signoff rebuilds the four Nx=1 units of Qb as one Nx=4 device, because four parallel single emitters match a device size that the schematic also uses (the fixed leg's). LVS matches the four units. In mismatch runs Qb then draws one area sample instead of four, which doubles its share of the driver current's sigma. The mismatch rows are therefore slightly pessimistic on the drawn cell.
+
+## After the tie strips
+
+The contacted tie strips drawn through the array in the repair of the latch-up measure moved the rows apart, and the extracted netlist changed its device order, so the ten fixed-seed samples draw differently. In CI on 2026-12-24 (a clean clone of commit caa61c7 running `.ci/run`), sample 7 at ss_hot gave a greatest bias step of 8.015 % against the row's 8 %. The row `bias_step_mismatch` therefore stands as an open item. A wider trim step margin needs more units per LSB or a smaller nominal step. Neither has been tried since the strips were drawn.
