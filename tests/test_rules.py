@@ -45,27 +45,16 @@ def test_known_answer(tmp_path, name):
             assert figures[key] == case[key]
 
 
-def test_tie_distance_worst_in_either_order(tmp_path):
-    forward = measure(tmp_path, "tie_inside", "tie_outside")
-    backward = measure(tmp_path, "tie_outside", "tie_inside")
+@pytest.mark.parametrize("first, second, worst_um", [
+    ("tie_inside", "tie_outside", 20.1),
+    ("contact_inside", "contact_beyond", 20.1),
+    ("ring_uncontacted", "tie_inside", 30.0),
+], ids=["tie distance", "contact reach", "uncontacted ring"])
+def test_worst_in_either_order(tmp_path, first, second, worst_um):
+    forward = measure(tmp_path, first, second)
+    backward = measure(tmp_path, second, first)
     for figures in (forward, backward):
-        assert figures["lub_worst_um"] == pytest.approx(20.1, abs=0.01)
-        assert figures["lub_violations"] == 1
-
-
-def test_contact_reach_worst_in_either_order(tmp_path):
-    forward = measure(tmp_path, "contact_inside", "contact_beyond")
-    backward = measure(tmp_path, "contact_beyond", "contact_inside")
-    for figures in (forward, backward):
-        assert figures["lub_worst_um"] == pytest.approx(20.1, abs=0.01)
-        assert figures["lub_violations"] == 1
-
-
-def test_uncontacted_ring_worst_in_either_order(tmp_path):
-    forward = measure(tmp_path, "ring_uncontacted", "tie_inside")
-    backward = measure(tmp_path, "tie_inside", "ring_uncontacted")
-    for figures in (forward, backward):
-        assert figures["lub_worst_um"] == pytest.approx(30.0, abs=0.01)
+        assert figures["lub_worst_um"] == pytest.approx(worst_um, abs=0.01)
         assert figures["lub_violations"] == 1
 
 
