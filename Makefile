@@ -106,13 +106,18 @@ test: netlists layouts
 sizing:
 	$(PYTHON) design/sizing/snpm.py --out doc/plots
 
-# each block's shortest bench at the crossings of the ranges
-crossings: netlists
+# each block's shortest bench at the crossings of the ranges, then the
+# stability bench at every crossing of process, supply and temperature,
+# with the trim logic on the macro's vss and on a ground pad of its own
+STABILITY_CROSSINGS := tt_low,tt_nom,tt_high,ss_low,ss_nom,ss_high,ff_low,ff_nom,ff_high
+crossings: netlists layouts
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner | head -1 || exit 1; \
 	  done; \
 	done
+	@set -o pipefail; $(SIGNOFF) sim benches/crossings.toml stability --corner $(STABILITY_CROSSINGS) \
+	  --at temp=-20,27,85 --at logic_pad=0,1 --out build/crossings/stability | grep -E '^(stability|row) '
 
 # Two tones of -30 and -36 dBm each at typical, both levels at once, about
 # 12 minutes. The intercept and the product levels go to build/long/.

@@ -24,19 +24,28 @@ xlna rfin_p rfin_n out_p out_n vcc chip_gnd rf_gnd iref tc2 tc1 tc0 bc2 bc1 bc0 
 * chip reference current into its pin
 iiref 0 iref {iref_current}
 
-* static trim pins through 1 kohm
-vtc2 tc2_drive 0 {vlogic*tc2}
-vtc1 tc1_drive 0 {vlogic*tc1}
-vtc0 tc0_drive 0 {vlogic*tc0}
-vbc2 bc2_drive 0 {vlogic*bc2}
-vbc1 bc1_drive 0 {vlogic*bc1}
-vbc0 bc0_drive 0 {vlogic*bc0}
-rtc2 tc2_drive tc2 1k
-rtc1 tc1_drive tc1 1k
-rtc0 tc0_drive tc0 1k
-rbc2 bc2_drive bc2 1k
-rbc1 bc1_drive bc1 1k
-rbc0 bc0_drive bc0 1k
+* Trim pins from the chip's 1.2 V logic: a kit buffer on each pin, on a
+* vlogic rail referenced to the macro's vss. The pins have no pads, so no
+* path may reach the board's ground but through the chip's own grounds.
+* logic_pad=1 gives the logic a ground pad of its own, 1 nH and 0.5 ohm to
+* the board, in place of the macro's vss.
+.param logic_pad=0
+rlogic_join chip_gnd logic_gnd {1m + logic_pad*1e12}
+rbond_logic 0 bond_logic {0.5 + (1 - logic_pad)*1e12}
+lbond_logic bond_logic logic_gnd 1n
+vlogic_rail logic_vdd logic_gnd {vlogic}
+vtc2 tc2_in logic_gnd {vlogic*tc2}
+vtc1 tc1_in logic_gnd {vlogic*tc1}
+vtc0 tc0_in logic_gnd {vlogic*tc0}
+vbc2 bc2_in logic_gnd {vlogic*bc2}
+vbc1 bc1_in logic_gnd {vlogic*bc1}
+vbc0 bc0_in logic_gnd {vlogic*bc0}
+xdrive_tc2 tc2 tc2_in logic_vdd logic_gnd sg13g2_buf_1
+xdrive_tc1 tc1 tc1_in logic_vdd logic_gnd sg13g2_buf_1
+xdrive_tc0 tc0 tc0_in logic_vdd logic_gnd sg13g2_buf_1
+xdrive_bc2 bc2 bc2_in logic_vdd logic_gnd sg13g2_buf_1
+xdrive_bc1 bc1 bc1_in logic_vdd logic_gnd sg13g2_buf_1
+xdrive_bc0 bc0 bc0_in logic_vdd logic_gnd sg13g2_buf_1
 
 * mixer input, per side
 cmixer_p out_p chip_gnd 300f

@@ -95,3 +95,8 @@ N 1800 80 1800 200 {lab=vss}
 N 1770 50 1690 50 {lab=vcc}
 N 1690 50 1690 -320 {lab=vcc}
 N 1800 -60 2000 -60 {lab=rf_n}
+T {Ground damping} 1640 370 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R2 model=rppd spiceprefix=X w=20e-6 l=1.3e-6 m=1 b=0 body=vss}
+N 1600 230 1600 200 {lab=vss}
+N 1600 290 1600 320 {lab=vss_rf}
+T {R2: 20 ohm across the pair. Alone, the pair's 0.5 pF turns the emitters' common return capacitive near 10 GHz} 490 480 0 0 0.2 0.2 {}

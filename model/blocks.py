@@ -58,7 +58,9 @@ def element_values(path):
                     key, value = word.split("=", 1)
                     values[key.lower()] = spice_number(value)
         elif name[0] in "rlc" and len(words) >= 4:
-            values[name] = spice_number(words[3])
+            # An expression has no fixed value, so the model cannot read it.
+            if not words[3].startswith("{"):
+                values[name] = spice_number(words[3])
         elif name[0] == "x":
             for word in words:
                 if "=" in word and "{" not in word:

@@ -227,6 +227,14 @@ def test_design_values_read_from_the_levels():
     assert values["mixer_r"] == pytest.approx(2000)
 
 
+def test_expression_values_are_left_out(tmp_path):
+    deck = tmp_path / "levels.spice"
+    deck.write_text("* levels\nrfixed a b 0.5\nrswitched b c {1m + pad*1e12}\nlwire c d 1n\n")
+    print(f"reading {deck.name}")
+    values = blocks.element_values(deck)
+    assert values == {"rfixed": pytest.approx(0.5), "lwire": pytest.approx(1e-9)}
+
+
 def test_block_table_reads_complex_columns():
     table = blocks.read_table(CASES / "tank_good.txt")
     assert table["scale"][0] == pytest.approx(4.5e9)
