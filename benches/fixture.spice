@@ -30,8 +30,10 @@ iiref 0 iref {iref_current}
 * logic_pad=1 gives the logic a ground pad of its own, 1 nH and 0.5 ohm to
 * the board, in place of the macro's vss.
 .param logic_pad=0
-rlogic_join chip_gnd logic_gnd {1m + logic_pad*1e12}
-rbond_logic 0 bond_logic {0.5 + (1 - logic_pad)*1e12}
+* Keep these two resistors moderate. With 1 mohm and 1 Tohm the trim's
+* operating point failed at ff, 1.425 V, 85 C.
+rlogic_join chip_gnd logic_gnd {10m + logic_pad*1e9}
+rbond_logic 0 bond_logic {0.5 + (1 - logic_pad)*1e9}
 lbond_logic bond_logic logic_gnd 1n
 vlogic_rail logic_vdd logic_gnd {vlogic}
 vtc2 tc2_in logic_gnd {vlogic*tc2}

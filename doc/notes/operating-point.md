@@ -19,3 +19,7 @@ This is a fix of the simulation, not of the circuit, and it holds for the netlis
 ## ac and tank_sweep at ss_hot after the ties and the new switches
 
 After the contacted ties were drawn through the bias array and the bank switches were redrawn with odd finger counts, the operating point at ss_hot failed again in the ac bench (plain run, and some mismatch samples and the run with the inputs at vcc), in the noise bench, in the model's whole-amplifier deck and in the tank sweep, at tank code 000 and bias code 100. ngspice reported that the HBT's temperature limiting function received NaN at a cascode, then that the transient operating point failed. The same decks at the commit before those drawings converged. `.option method=gear` alone did not help. These decks now run with `.option method=gear reltol=1e-4`, as the headroom, tran, startup and bias benches already did, and converge at ss_hot with 13.22 mA of supply current, the figure of the earlier drawings (`signoff sim signoff/lna.toml ac --corner ss_hot`, 2026-12-24).
+
+## Logic drive of the trim pins
+
+When each trim pin was first driven by a kit `sg13g2_buf_1`, the fixture joined the logic's ground to the chip's `vss` by 1 mohm and left the logic's own ground pad open through 1 Tohm. Every operating point of the ac bench's trim search at ff, 1.425 V, 85 C (the crossing ff_hot_low) then failed, with gmin and source stepping and the transient operating point all failing. The same bench converged with the former 1 kohm drive and the new ground resistor of `lna_esd`, and still failed four operating points with the logic drive and without that resistor, so the logic's ground was the cause. Its join is now 10 mohm and its open path 1 Gohm, and the bench converges there with 14.02 dB of gain after trim, the figure of the 1 kohm drive (`signoff sim benches/crossings.toml ac --corner ff_hot_low --samples 0`, 2026-12-25).
