@@ -1,9 +1,12 @@
 * ferro-tune model: bias cell with the cells that it feeds
 
 * The cascode and buffer cells load the bias cell's outputs, and the
-* package's bond wires and the coils' series resistance set the DC levels
-* as in the amplifier. The wrapper deck gives the resistances as bond_r,
-* emitter_r and tank_r.
+* package's bond wires, the coils' series resistance and the ESD cell's
+* path between the grounds set the DC levels as in the amplifier. The wrapper
+* deck gives the resistances as bond_r, emitter_r and tank_r.
+* Only the ESD cell's ground pair carries current here, so its vcc sits on
+* the core's ground and its pads at the source's 0 V. On vcc its clamp
+* stopped the operating point at ss_hot, for a leakage of about 1 nA.
 vsupply supply 0 {vdd}
 rbond_vcc supply vcc {bond_r}
 rbond_gnd chip_gnd 0 {bond_r}
@@ -12,6 +15,7 @@ iiref 0 iref 100u
 xbias iref bc2 bc1 bc0 vbias vcasc vsink vcc chip_gnd lna_bias
 xcascode bin_p bin_n e_p e_n tank_p tank_n vbias vcasc chip_gnd lna_cascode
 xbuffer tank_p tank_n out_p out_n vsink vcc chip_gnd lna_buffer
+xesd 0 0 chip_gnd chip_gnd rf_gnd lna_esd
 rbin_p bin_p 0 1meg
 rbin_n bin_n 0 1meg
 

@@ -34,6 +34,6 @@ The intercept uses the drivers' collector current against base-emitter voltage f
 
 **Block decks took five minutes a corner.** The first deck held every block and the driver copy in one circuit and changed codes with `alterparam` and `reset`. Each reset reloaded the kit's models, and every operating point of the combined circuit needed ngspice's gmin stepping, about 2 s each for 90 analyses. The blocks now sit in five small decks that change codes, supply and temperature only by `alter` and `option temp`. Only the bias deck, which holds the MOS-heavy bias cell, still needs about 1 s an operating point, and all five decks take about 16 s.
 
-**Driver current 4.6 % high.** With ideal supply and ground, the bias deck gave 4.61 mA a side at tt, against 4.31 mA in the amplifier. The bond wires lift the core's ground by about 7 mV and the emitters by as much through vss_rf, and the bias cell's output against its own ground fell with it. The bias deck now has the fixture's 0.5 ohm bond resistances and the coils' and wiring's series resistance in the tank and emitter feeds, and hands the cascode deck its levels against the emitter. The supply current then agreed with the amplifier's to 0.01 %.
+**Driver current 4.6 % high.** With ideal supply and ground, the bias deck gave 4.61 mA a side at tt, against 4.31 mA in the amplifier. The bond wires lift the core's ground by about 7 mV and the emitters by as much through vss_rf, and the bias cell's output against its own ground fell with it. The bias deck now has the fixture's 0.5 ohm bond resistances and the coils' and wiring's series resistance in the tank and emitter feeds, and hands the cascode deck its levels against the emitter. The supply current then agreed with the amplifier's to 0.01 %. When a 20 ohm resistor joined vss_rf to vss in the ESD cell, part of the emitter current returned through it, and the model's peak gain moved 0.006 dB from the transistors' at tt. The bias deck now holds the ESD cell too, with the cell's vcc on the core's ground because its clamp stopped the operating point at ss_hot, and the model agrees again within 0.0001 dB on peak gain and exactly on supply current at tt (`signoff sim signoff/lna.toml model --corner tt`, 2026-12-25).
 
 **Noise figure 0.35 dB low.** With only the source, passive losses and the drivers' shot and base-resistance noise, the model gave 1.40 dB at tt against 1.75 dB from `.noise`. The feed resistors (5.0 kohm, from the drop across them at the drivers' base current) and the followers' and sinks' shot noise at the output were added, and the model then gave 1.70 dB against 1.77 dB (`model` bench at tt, `signoff sim signoff/lna.toml model --corner tt`, 2026-12-24 at commit 44f676e). The rest is the cascodes' and the followers' base noise, which the model neglects.
