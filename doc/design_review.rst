@@ -377,6 +377,14 @@ own S-parameter analysis reproduced the benches' S11, NF and gain at tt.
        figures are approximations. The model bench prints its noise figure
        against the whole amplifier's.
      - Row ``model_nf_agreement`` (at most 0.25 dB) at every corner.
+   * - F9
+     - With trim pins driven by logic on the chip's vss, the ground
+       pair's capacitance made the emitter return capacitive, giving a
+       common-mode K of -0.18 near 10 GHz.
+     - Serious
+     - 20 ohm rppd across the pair.
+     - Rows ``stability_k_common``, ``stability_k_common_logic_pad``,
+       ``make crossings``.
 
 Review of the plan for the repairs
 ----------------------------------

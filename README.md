@@ -30,8 +30,8 @@ The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, aft
 | Noise figure (dB) | at most 4 | 1.77 | 1.58 | 2.65 | 1.25 |
 | Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -12.6 | -13.5 | -10.5 | -12.1 |
 | Gain change at -24 dBm (dB) | at most 1 | 0.14 | 0.16 | 0.13 | 0.14 |
-| Least Rollett K, worse mode | above 1 | 2.11 | 2.33 | 1.81 | 1.83 |
-| Greatest delta, worse mode | below 1 | 0.54 | 0.54 | 0.49 | 0.60 |
+| Least Rollett K, worse mode | above 1 | 3.08 | 2.93 | 3.94 | 2.15 |
+| Greatest delta, worse mode | below 1 | 0.51 | 0.51 | 0.45 | 0.56 |
 | Transient gain at -40 dBm (dB) | at least 13 | 15.14 | 15.94 | 13.81 | 15.95 |
 | Supply current after trim (mA) | at most 19 at tt, reset codes | 13.51 | 13.31 | 13.22 | 13.31 |
 | Kept tank code, bias code | | 011, 100 | 000, 100 | 000, 100 | 110, 100 |
@@ -40,8 +40,10 @@ The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, aft
 | IIP3, two-tone transient on transistors (dBm) | at least -12, stretch | -7.3 | | | |
 | Worst peak error after trim over the 10 % spread about typical, model (MHz) | printed | 200 | 195 | 200 | 210 |
 | Greatest reverse Vbe of a driver in a 2 kV zap (V) | at most 1.6 | 1.19 | 1.33 | 1.22 | 1.15 |
-| Greatest Vce of any HBT in a 2 kV zap (V) | at most 1.6, open | 3.17 | 3.30 | 3.50 | 2.95 |
-| Greatest reverse voltage across a pad diode in a 2 kV zap (V) | at most 11.28, open | 12.90 | 12.89 | 13.10 | 12.74 |
+| Greatest Vce of any HBT in a 2 kV zap (V) | at most 1.6, open | 3.11 | 3.29 | 3.39 | 2.88 |
+| Greatest reverse voltage across a pad diode in a 2 kV zap (V) | at most 11.28, open | 12.90 | 12.89 | 13.09 | 12.73 |
+
+The stability rows and the three zap rows are from `signoff sim` runs of 2026-12-25, after the bench fixture began to drive each trim pin from a kit logic cell on the macro's `vss` and a 20 ohm resistor was placed across the ground pair (design note "Common mode with the trim pins on the chip's logic"). Over the 27 crossings of process, supply and temperature the least common-mode K is 2.14 (design note "Crossings").
 
 The supply current at tt is also the specification's row at the reset codes, because the typical part keeps bias code 100. Ten fixed-seed mismatch samples at tt gave 15.11 to 15.30 dB of gain and at most 0.07 dB of imbalance between the halves. Ten samples at ss_hot kept bias codes 100 and 101 and gave 13.81 to 14.09 dB, and the greatest bias step among them was 7.995 %, against the row's 8 %. With iref at 90 and 110 uA at ss_hot the search kept codes 110 and 011 and the gain was 13.87 and 14.00 dB.
 
@@ -73,7 +75,7 @@ The layout pictures are rendered from the built GDS by `make layout-plots` (`lay
 | `out_p`, `out_n` | RF output | about vcc - Vbe | Buffer outputs to the mixer, which couples them through its own capacitors |
 | `vcc` | supply, pad | 1.425 to 1.575 V | The only supply |
 | `vss` | ground, pad | 0 V | Core ground, clamp and decoupling |
-| `vss_rf` | ground, pad | 0 V | Return of the emitter coils, with a bond wire of its own, joined to `vss` on chip by the ground pair of `lna_esd` (16 diode units one way, one well diode the other) |
+| `vss_rf` | ground, pad | 0 V | Return of the emitter coils, with a bond wire of its own, joined to `vss` on chip by the ground pair of `lna_esd` (16 diode units one way, one well diode the other) and a 20 ohm resistor across it |
 | `iref` | bias input | about one Vbe | 100 uA flows into the pin from the chip's reference |
 | `tc2`, `tc1`, `tc0` | static logic | 0 or vlogic | Tank code. A set bit switches its capacitor in, so 000 is the highest frequency. Reset value 100 |
 | `bc2`, `bc1`, `bc0` | static logic | 0 or vlogic | Bias code, 000 is the lowest current. Reset value 100 |
@@ -90,7 +92,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, KLayout w
 | `make layouts` | Draws the four cells only |
 | `make test` | What CI runs: `signoff run` on every configuration in `signoff/` (the amplifier over every corner, mismatch sample and planted fault, and each drawn cell with DRC, LVS and its block row), the list of open items, then the project's tests with pytest |
 | `make layout-plots` | Renders each drawn cell from its GDS into `doc/plots/layout_*.png` with `layout/render.py` |
-| `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, and the stability bench at the 27 crossings of process, supply and temperature with the trim logic on `vss` and on a ground pad of its own, outside CI |
 | `make sizing` | The four steps of the noise and power match at typical, with their plots in `doc/plots/` |
 | `make schematics` | Rewrites the cascode, bias, tank and decoupling schematics from `design/draw_cells.py` |
 | `make schematic-plots` | Renders the six leaf schematics into `doc/plots/schematic_*.png` with `design/plot_sheets.py` |

@@ -26,7 +26,7 @@ The base, emitter and tank coils (Lb 2.1 nH, Le 150 pH, Lt 236 pH, each with a Q
 | `out_p`, `out_n` | RF output | about vcc - 0.8 V | Buffer outputs. Couple them into the mixer through its own capacitors |
 | `vcc` | supply, pad | 1.425 to 1.575 V | The only supply, with the rail clamp across it |
 | `vss` | ground, pad | 0 V | Core ground, clamp and decoupling |
-| `vss_rf` | ground, pad | 0 V | Return of the emitter coils, with a bond wire of its own. Joined to `vss` on chip by ESD diodes |
+| `vss_rf` | ground, pad | 0 V | Return of the emitter coils, with a bond wire of its own. Joined to `vss` on chip by ESD diodes and a 20 ohm resistor |
 | `iref` | bias input | about one Vbe | 100 uA into the pin from the chip's reference |
 | `tc2`, `tc1`, `tc0` | static logic | 0 or vlogic | Tank code. A set bit switches its capacitor in, so 000 is the highest frequency. Reset value 100 |
 | `bc2`, `bc1`, `bc0` | static logic | 0 or vlogic | Bias code, 000 is the lowest current. Reset value 100 |
@@ -44,6 +44,9 @@ The trim pins come from the chip's 1.2 V logic (vlogic 1.08 to 1.32 V). They hav
 | Source impedance, differential | | 100 | | ohm |
 | Load per side (mixer input) | | 300 fF and 2 kohm | | |
 | Bond wires on vcc, vss and vss_rf, as simulated | | 1 nH, 0.5 ohm | | |
+| Trim pin drive, as simulated | | one kit `sg13g2_buf_1` a pin | | |
+
+For the stability rows below, each trim pin was driven by one kit `sg13g2_buf_1` on a vlogic rail referenced to the macro's `vss`, as the chip's logic drives it, with no other path from the pins to the board. They were also run with the logic's ground on a pad of its own (1 nH, 0.5 ohm to the board), which gives a least common-mode K of 3.93 at tt, 1.425 V and 85 C. The other rows come from the release run of 2026-12-24, whose fixture drove each pin from an ideal level on the board's ground through 1 kohm.
 
 ## Trim procedure
 
@@ -71,8 +74,8 @@ Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425
 | Transient gain at -40 dBm | 13.81 | 15.14 | 15.95 | dB | at least 13 | extracted, transient |
 | Input third-order intercept, model | -7.45 | -6.07 | -5.01 | dBm | at least -12 (stretch) | model |
 | Input third-order intercept, two-tone transient at tt | | -7.31 | | dBm | at least -12 (stretch) | transistors, `make two-tone` |
-| Least Rollett K, 100 MHz to 10 GHz, worse mode | 1.81 | 2.11 | 2.33 | | above 1 | extracted |
-| Greatest magnitude of delta, worse mode | 0.49 | 0.54 | 0.60 | | below 1 | extracted |
+| Least Rollett K, 100 MHz to 10 GHz, worse mode | 2.15 | 3.08 | 3.94 | | above 1 | extracted, stability bench of 2026-12-25 |
+| Greatest magnitude of delta, worse mode | 0.45 | 0.51 | 0.56 | | below 1 | extracted, stability bench of 2026-12-25 |
 | Supply current at tt, 1.5 V, 27 C, bias code 100 | | 13.51 | | mA | at most 19 | extracted |
 | Supply current settled after a 10 us ramp | | within the ramp | | | at most 10 us | extracted |
 | Gain, ten mismatch samples at tt | 15.11 | | 15.30 | dB | at least 13 | extracted |
@@ -122,31 +125,31 @@ The coil columns hold the capacitors at the corner's own value. The bank is cent
 
 ## ESD
 
-The RF pads have dual diodes of the kit's 2 kV class, an RC-triggered sg13_hv_nmos clamp sits across vcc and vss, and vss_rf is joined to vss by 16 diodevdd_2kv units one way and the well diode of one more the other. Each half of the cascode cell carries an npn13G2 Nx=4 across its drivers' base-emitter junction, in reverse to it, because a negative zap into an RF pad otherwise drives the driver base about 7.5 V below its emitter through the DC block.
+The RF pads have dual diodes of the kit's 2 kV class, an RC-triggered sg13_hv_nmos clamp sits across vcc and vss, and vss_rf is joined to vss by 16 diodevdd_2kv units one way and the well diode of one more the other, with a 20 ohm rppd across them that damps the drivers' common-mode return near 10 GHz. Each half of the cascode cell carries an npn13G2 Nx=4 across its drivers' base-emitter junction, in reverse to it, because a negative zap into an RF pad otherwise drives the driver base about 7.5 V below its emitter through the DC block.
 
-The `esd_rf` bench zaps the whole unpowered amplifier with a 2 kV human-body-model pulse (100 pF through 1.5 kohm, about 2 ns rise) 14 times: into `rfin_p` and `rfin_n` against `vss`, `vcc` and `vss_rf`, and into `vss_rf` against `vss`, each in both polarities. The worst over the 14 zaps, from `signoff run --release signoff/lna.toml` of 2026-12-24 (extracted). The row of other HBTs' reverse Vbe was measured again with `signoff sim` at each corner after the base-emitter clamps were added to it, since a clamp's reverse Vbe is its driver's forward Vbe:
+The `esd_rf` bench zaps the whole unpowered amplifier with a 2 kV human-body-model pulse (100 pF through 1.5 kohm, about 2 ns rise) 14 times: into `rfin_p` and `rfin_n` against `vss`, `vcc` and `vss_rf`, and into `vss_rf` against `vss`, each in both polarities. The worst over the 14 zaps, from `signoff sim signoff/lna.toml esd_rf esd_clamp` of 2026-12-25 at commit 5c2adf4 (extracted):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit | Source of the limit |
 |---|---|---|---|---|---|---|
 | Greatest reverse Vbe of a driver (V) | 1.19 | 1.33 | 1.22 | 1.15 | 1.6 | vbe_max, npn13G2 card |
-| The same, zaps between vss_rf and vss (V) | 0.77 | 0.82 | 0.73 | 0.82 | 1.6 | vbe_max |
+| The same, zaps between vss_rf and vss (V) | 0.77 | 0.82 | 0.72 | 0.81 | 1.6 | vbe_max |
 | Greatest reverse Vbe of a cascode, follower, sink or base-emitter clamp (V) | 1.08 | 1.24 | 1.04 | 1.12 | 1.6 | vbe_max |
-| Greatest Vce of any HBT (V) | 3.17 | 3.30 | 3.50 | 2.95 | 1.6 | vce_max, npn13G2 card |
-| Greatest reverse Vcb of any HBT (V) | 2.63 | 2.73 | 2.92 | 2.67 | 5.1 | vbc_max, npn13G2 card |
+| Greatest Vce of any HBT (V) | 3.11 | 3.29 | 3.39 | 2.88 | 1.6 | vce_max, npn13G2 card |
+| Greatest reverse Vcb of any HBT (V) | 2.51 | 2.61 | 2.91 | 2.24 | 5.1 | vbc_max, npn13G2 card |
 | Peak vcc over vss (V) | 2.83 | 2.94 | 3.27 | 2.52 | 5 | under the 5.3 V least drain breakdown of sg13_hv_nmos |
 | Peak current in one pad diode (A) | 1.29 | 1.29 | 1.29 | 1.29 | 1.33 | 2 kV through 1.5 kohm |
 | Peak current through the ground pair (A) | 1.30 | 1.30 | 1.30 | 1.30 | 1.33 | the same |
-| Greatest reverse voltage across a pad diode (V) | 12.90 | 12.89 | 13.10 | 12.74 | 11.28 | bv of diodevss_mod |
+| Greatest reverse voltage across a pad diode (V) | 12.90 | 12.89 | 13.09 | 12.73 | 11.28 | bv of diodevss_mod |
 
-Two figures exceed their limits. On a positive zap the upper pad diode (8.3 ohm) lifts the pad about 10 V above vcc, beyond the lower diode's breakdown, and in the zaps that run through the rail clamp and the ground pair one HBT of a two-high stack takes up to 3.5 V. Four attempts on the Vce row (a wider rail clamp, larger pad diodes, the base-emitter clamp and a rail clamp four times wider) and three on the pad diodes' reverse voltage (larger upper diodes, larger diodes on both sides and the clamp) are recorded in the design note "HBM zaps on the whole amplifier" and its attempt records. The pad diodes of the 4 kV class brought the reverse voltage down to 9.2 V, but their capacitance took the common mode's Rollett K below 1 near 10 GHz, so they were not kept. Both rows stand as open items. The models hold no breakdown beyond the cards, so these voltages are the stress on each junction, not a proof that it fails or survives. The zap into the clamp alone peaks vcc at 2.54 to 3.42 V, and the zap between the grounds leaves 1.61 to 1.69 V across them (esd_clamp bench, schematic).
+Two figures exceed their limits. On a positive zap the upper pad diode (8.3 ohm) lifts the pad about 10 V above vcc, beyond the lower diode's breakdown, and in the zaps that run through the rail clamp and the ground pair one HBT of a two-high stack takes up to 3.4 V. Four attempts on the Vce row (a wider rail clamp, larger pad diodes, the base-emitter clamp and a rail clamp four times wider) and three on the pad diodes' reverse voltage (larger upper diodes, larger diodes on both sides and the clamp) are recorded in the design note "HBM zaps on the whole amplifier" and its attempt records. The pad diodes of the 4 kV class brought the reverse voltage down to 9.2 V, but their capacitance took the common mode's Rollett K below 1 near 10 GHz, so they were not kept. Both rows stand as open items. The models hold no breakdown beyond the cards, so these voltages are the stress on each junction, not a proof that it fails or survives. The zap into the clamp alone peaks vcc at 2.54 to 3.42 V, and the zap between the grounds leaves 1.57 to 1.65 V across them (esd_clamp bench, schematic).
 
 ## Curves
 
-The curves come from `make datasheet`, which runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, writes the run's date and commit into `build/datasheet/run.txt`, and draws the plots with `doc/plots/make_plots.py`. The curves from the model, stability and tank sweep runs here are from the same benches run on 2026-12-24 at commit 44f676e (the model at ss_hot at the next commit, whose only change converges its whole-amplifier deck), and `doc/plots/make_plots.py` drew them. Transistor curves are from the extracted drawn cells with the ESD and decoupling cells as schematics. Model curves say so.
+The curves come from `make datasheet`, which runs the `model` bench at the four corners and the `stability` and `tank_sweep` benches at tt into `build/datasheet/`, writes the run's date and commit into `build/datasheet/run.txt`, and draws the plots with `doc/plots/make_plots.py`. The curves here are from `make datasheet` of 2026-12-25 at commit 2d7d921. Transistor curves are from the extracted drawn cells with the ESD and decoupling cells as schematics. Model curves say so.
 
 ![Gain at every tank code](plots/gain_tank_codes.png)
 
-The bank's eight codes at tt and bias code 100, from the tank sweep (extracted). Each LSB moves the peak by 62.5 to 92.5 MHz.
+The bank's eight codes at tt and bias code 100, from the tank sweep (extracted). Each LSB moves the peak by 62.5 to 90 MHz.
 
 ![Noise figure at the corners](plots/nf_corners.png)
 
@@ -183,7 +186,7 @@ Every leaf cell is an xschem sheet drawn with wires, signal left to right and su
 
 ![lna_esd](plots/schematic_lna_esd.png)
 
-`lna_esd`: the pad diodes of each RF pad (diodevdd_2kv up to vcc, diodevss_2kv from vss), the rail clamp (a 3000 um sg13_hv_nmos driven by one inverter from a 1 us RC trigger) and the ground pair between vss_rf and vss.
+`lna_esd`: the pad diodes of each RF pad (diodevdd_2kv up to vcc, diodevss_2kv from vss), the rail clamp (a 3000 um sg13_hv_nmos driven by one inverter from a 1 us RC trigger) and the ground pair between vss_rf and vss with the 20 ohm rppd R2 across it.
 
 ![lna_cascode](plots/schematic_lna_cascode.png)
 

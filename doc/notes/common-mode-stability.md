@@ -27,4 +27,4 @@ Each was run with the stability bench at tt, with port 2 on the chip's ground (s
 
 The emitter coils return to `vss_rf`, a ground pad with its own bond wire, so the drivers' common-mode return no longer shares a path with the supply decoupling. A 30 pF cap_cmim in series with an 8 ohm rppd across vcc and vss damps the vcc bond wire. The cascode bases stay decoupled to the core's vss. The differential mode carries no current in either path, so gain, match and noise did not move. Port 2 of the stability bench now sits on the chip's ground, as the mixer does, because a port on the board's ground put the output current back through the ground bond wire, which no mixer on the same chip would do.
 
-With the ESD diodes that later joined vss_rf to vss (four anti-parallel pairs at first), the least common-mode K over the four corners was 2.79 (ff_cold) in the `signoff run` of 2026-12-23. The ground pair was later rebuilt for the whole-amplifier zap with 16 diode units and one well diode (lna_esd note), and the least common-mode K then fell to 1.77 (ff_cold) in `signoff sim` of the stability bench at the four corners.
+The ESD diodes that later joined `vss_rf` to `vss` put about 0.5 pF between the grounds, and once the trim pins were driven by the chip's logic, that capacitance turned the common-mode emitter return capacitive again near 10 GHz. A 20 ohm rppd across the diodes now damps it (design note "Common mode with the trim pins on the chip's logic"). With each trim pin driven by a kit logic cell on the chip's `vss`, the least common-mode K after trim is 3.08 at tt, 2.93 at ss_cold, 3.94 at ss_hot and 2.15 at ff_cold, and the greatest common-mode delta is 0.56 at ff_cold (`signoff sim signoff/lna.toml stability` of 2026-12-25 at commit 75f67f2). Over the 27 crossings of process, supply and temperature, with the logic's ground on `vss` or on a pad of its own, the least is 2.14 (design note "Crossings").

@@ -69,3 +69,41 @@ The trim acts at the passives' crossings. With fast HBTs and slow passives the s
 | Bank switch node DC (mV) | 2.5 | 2.6 | 2.6 | 2.5 |
 
 At ss_passives_fast the search still keeps code 111, now at 14.41 dB, so the open item stands.
+
+## Trim pins on the chip's logic and the damped ground pair
+
+`make crossings` was run once more on 2026-12-25 at commit 75f67f2, after the bench fixture began to drive the trim pins from kit logic cells on the macro's `vss` and a 20 ohm resistor was placed across the ground pair of `lna_esd` (design note "Common mode with the trim pins on the chip's logic"). No block stopped working. The target prints the first line of each block bench, so the table below is what was read of those runs. Every figure in it meets its row, and at ss_passives_fast, the last crossing, signoff's table shows every row of the `ac` bench met, the ten mismatch samples among them.
+
+| Figure | ss_cold | ff_hot_low | ff_passives_slow | ss_passives_fast |
+|---|---|---|---|---|
+| Gain after trim (dB) | 15.94 | 14.03 | 15.05 | 14.41 |
+| Peak error after trim (MHz) | 30 | 25 | 35 | 5 |
+| Worst S11 (dB) | -13.5 | -11.0 | -10.8 | -13.4 |
+| Kept tank and bias codes | 000, 100 | 110, 100 | 001, 000 | 110, 111 |
+| Supply current after trim (mA) | 13.32 | 13.59 | 11.21 | 15.07 |
+| Bank margin past 5.2 GHz (MHz) | 27.5 | 40 | 55 | 67.5 |
+| Largest bank step (MHz) | 87.5 | 90 | 87.5 | 90 |
+| Driver current at code 100 (mA) | 4.53 | 4.67 | 4.72 | 4.43 |
+| Greatest bias step (%) | 6.94 | 6.92 | 6.96 | 6.94 |
+| Buffer loss (dB) | -0.33 | -0.38 | -0.30 | -0.39 |
+| Least sink Vce, buffer bench (V) | 0.54 | 0.65 | 0.67 | 0.65 |
+| Clamp leakage (uA) | 0.000007 | 0.024 | 0.0007 | 0.00003 |
+| Peak vcc on the HBM pulse (V) | 2.95 | 2.97 | 2.66 | 3.05 |
+| Peak across vss_rf and vss on the HBM pulse (V) | 1.65 | 1.56 | 1.61 | 1.61 |
+| Bank switch node DC (mV) | 2.5 | 2.6 | 2.7 | 2.5 |
+
+The stability bench ran at the 27 crossings of tt, ss and ff with 1.425, 1.5 and 1.575 V (vlogic 1.08, 1.2 and 1.32 V) and -20, 27 and 85 C, each with the trim logic's ground on the macro's `vss` and on a ground pad of its own (1 nH, 0.5 ohm to the board). The passives follow the process (typical, wcs and bcs). The table gives the least common-mode K after trim. The least over the 54 runs is 2.14 (ff, 1.575 V, -20 C, logic on its own pad), and the greatest common-mode delta is 0.56 (ff, 1.575 V, -20 C, logic on `vss`). In every run the common mode was the worse of the two modes.
+
+| Process, supply | -20 C | 27 C | 85 C | -20 C, own pad | 27 C, own pad | 85 C, own pad |
+|---|---|---|---|---|---|---|
+| tt, 1.425 V | 2.58 | 3.12 | 3.65 | 2.57 | 3.15 | 3.93 |
+| tt, 1.5 V | 2.57 | 3.08 | 3.60 | 2.56 | 3.14 | 3.92 |
+| tt, 1.575 V | 2.56 | 3.04 | 3.55 | 2.55 | 3.12 | 3.90 |
+| ss, 1.425 V | 2.93 | 3.36 | 3.94 | 3.09 | 3.76 | 4.36 |
+| ss, 1.5 V | 2.89 | 3.31 | 3.88 | 3.07 | 3.74 | 4.34 |
+| ss, 1.575 V | 2.85 | 3.26 | 3.82 | 3.06 | 3.72 | 4.31 |
+| ff, 1.425 V | 2.17 | 2.60 | 3.19 | 2.16 | 2.60 | 3.17 |
+| ff, 1.5 V | 2.16 | 2.59 | 3.17 | 2.15 | 2.58 | 3.16 |
+| ff, 1.575 V | 2.15 | 2.58 | 3.15 | 2.14 | 2.57 | 3.14 |
+
+At ss_passives_fast the search still keeps code 111, at 14.41 dB, so the open item stands.

@@ -25,6 +25,7 @@ The clamp is a single sg13_hv_nmos that is 3000 um wide. Its gate is driven by o
 | M3 | sg13_hv_nmos | w = 3000 um, l = 0.45 um, ng = 300 | Carries the 1.3 A HBM peak at under 3.5 V |
 | D6, D6_1 to D6_3 | diodevdd_2kv | m = 4 each, PAD on vss_rf, VDD on vss | Ground pair for vss_rf above vss |
 | D5 | diodevdd_2kv | m = 1, PAD and VDD on vss_rf | Ground pair for vss_rf below vss, through its n-well to substrate diode |
+| R2 | rppd | w = 20 um, l = 1.3 um | About 20 ohm across the ground pair, which damps the drivers' common-mode return near 10 GHz |
 
 The trigger network draws no static current, because C1 blocks it. The static current is the off-state leakage of M3 and M1 plus the reverse current of the diodes.
 
@@ -79,12 +80,16 @@ The testbench `benches/rppd_noise.sp` compares the output noise of a kit rppd (w
 
 The pair was first four anti-parallel pairs of single diodes, with diodevss_2kv (PAD on `vss_rf`) for `vss_rf` below `vss`. A 2 kV zap into `vss_rf` then left 3.71 V across the grounds at tt, and the whole-amplifier HBM bench (design note "HBM zaps on the whole amplifier") showed the drivers taking 3.27 V of it as reverse base-emitter voltage, against the card's vbe_max of 1.6 V. The series resistance of one diodevdd_2kv is about 8.3 ohm (rs of 289.6 over its area of 35), so the pair needs many units in parallel. Every unit also adds about 30 fF between the grounds, and that capacitance reaches the common mode of the drivers: with 24 units the least common-mode K at tt fell from 2.92 to -0.38, and with 16 units beside the four diodevss_2kv it fell to 0.87 at ss_hot. The well diode of D5 has a sixth of the capacitance of those four diodevss_2kv and a lower resistance, and it made room for the 16 units.
 
-| Figure, tt unless stated | Four single pairs | Present pair |
+| Figure, tt unless stated | Four single pairs | 16 units and a well diode |
 |---|---|---|
 | Peak across the grounds, zap into vss_rf (`hbm_ground_peak_v`, either polarity) | 3.71 V | 1.65 V |
 | Drivers' reverse Vbe, zap into vss_rf | 3.27 V | 1.43 V |
-| Least common-mode K, tt / ss_cold / ss_hot / ff_cold | 2.92 / 2.98 / 4.20 / 1.75 | 2.21 / 2.42 / 2.11 / 1.77 |
+| Least common-mode K, tt / ss_cold / ss_hot / ff_cold, trim pins through 1 kohm to the board | 2.92 / 2.98 / 4.20 / 1.75 | 2.21 / 2.42 / 2.11 / 1.77 |
 
 The cell's name gives its 2 kV HBM class for its own diode. The kit states no rating for the n-well to substrate diode that D5 uses, whose model has a series resistance of 0.02 ohm, so that path rests on the model alone.
 
 After this change the ESD testbench was run again at tt only (`signoff sim` of 2026-12-24): clamp_leak_ua 0.00011, ramp_clamp_ma 0.0020, hbm_peak_v 2.84, pad_cap_ff 50.2 and hbm_ground_peak_v 1.65. The corner table above predates it. The ac bench, run once at ss_hot after the change, gave 13.96 dB of gain after trim and a worst S11 of -10.72 dB, and its rows at ss_hot held (ten mismatch samples from 13.79 to 14.09 dB, 14.01 and 14.15 dB with iref 10 % low and high, -10.72 dB with the inputs at vcc, 13.2 mA after trim). The ac bench was not run at the other corners, and the other amplifier benches were not run.
+
+## Ground damping
+
+R2, an rppd of about 20 ohm, sits across the ground pair. The pair's 0.5 pF alone made the drivers' common-mode emitter return capacitive near 10 GHz, which the common mode could not stand once the trim pins were driven from the chip's logic (design note "Common mode with the trim pins on the chip's logic"). R2 carries almost no DC, since the two grounds sit within millivolts of each other. In a zap between the grounds it runs beside the pair and carries about 80 mA at the peak, 4 mA per um of its width. With R2 in place the ESD testbench gives 1.61, 1.65, 1.57 and 1.64 V across the grounds at tt, ss_cold, ss_hot and ff_cold (`hbm_ground_peak_v`, `signoff sim` of 2026-12-25 at commit 5c2adf4), and the least common-mode K after trim is 3.08, 2.93, 3.94 and 2.15.
