@@ -29,7 +29,7 @@ The figures are from `signoff run --release signoff/lna.toml` of 2026-12-24, aft
 | Peak error at reset codes (MHz) | printed | 80 | 300 | 310 | 180 |
 | Noise figure (dB) | at most 4 | 1.77 | 1.58 | 2.65 | 1.25 |
 | Worst S11, 5.15 to 5.35 GHz (dB) | at most -8 | -12.6 | -13.5 | -10.5 | -12.1 |
-| Gain change at -24 dBm (dB) | at most 1 | 0.14 | 0.16 | 0.13 | 0.14 |
+| Gain change from small signal to -24 dBm, 3 to 8 ns after the tone starts (dB) | at most 1 | 0.14 | 0.16 | 0.13 | 0.14 |
 | Least Rollett K, worse mode | above 1 | 3.08 | 2.93 | 3.94 | 2.15 |
 | Greatest delta, worse mode | below 1 | 0.51 | 0.51 | 0.45 | 0.56 |
 | Transient gain at -40 dBm (dB) | at least 13 | 15.14 | 15.94 | 13.81 | 15.95 |

@@ -70,7 +70,7 @@ Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425
 | Gain peak distance from 5.2 GHz before trim, reset codes | 80 | 80 | 310 | MHz | | extracted |
 | Noise figure at 5.2 GHz, source at 290 K | 1.25 | 1.77 | 2.65 | dB | at most 4 | extracted, `.noise` |
 | Worst differential S11, 5.15 to 5.35 GHz | -13.48 | -12.62 | -10.47 | dB | at most -8 | extracted |
-| Gain change from small signal to -24 dBm | 0.13 | 0.14 | 0.16 | dB | at most 1 | extracted, transient |
+| Gain change from small signal to -24 dBm, 3 to 8 ns after the tone starts | 0.13 | 0.14 | 0.16 | dB | at most 1 | extracted, transient |
 | Transient gain at -40 dBm | 13.81 | 15.14 | 15.95 | dB | at least 13 | extracted, transient |
 | Input third-order intercept, model | -7.45 | -6.07 | -5.01 | dBm | at least -12 (stretch) | model |
 | Input third-order intercept, two-tone transient at tt | | -7.31 | | dBm | at least -12 (stretch) | transistors, `make two-tone` |
@@ -90,6 +90,8 @@ Every figure is after trim, at the four corners tt (1.5 V, 27 C), ss_cold (1.425
 | Buffer gain into the mixer load | -0.47 | -0.34 | -0.24 | dB | at least -0.5 | extracted |
 | Rail clamp leakage | 0.000007 | 0.0001 | 0.0015 | uA | at most 1 | schematic |
 | Model's peak gain against the transistors' | 0.0016 | 0.0022 | 0.0022 | dB | at most 1 | model and extracted |
+
+The gain is still falling in that window, so the settled change is larger.
 
 At the tester's 27 C the process corners differ little in gain at one current, so the search keeps bias code 100 at all four corners. The tank codes kept are 011 at tt, 000 at ss_cold and ss_hot and 110 at ff_cold. With iref at 90 and 110 uA at ss_hot the search keeps bias codes 110 and 011, and the ten mismatch samples at ss_hot keep 100 or 101. The transient gain and compression come from single-tone transients of the whole amplifier. ngspice's devices are silent in transient, so the noise figure is from `.noise` alone.
 
