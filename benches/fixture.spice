@@ -8,6 +8,11 @@
 * one trim step failed at ss_passives_fast, with ngspice's stepping stalled.
 .option rshunt=1e12
 
+* Give the operating point 300 iterations, and each gmin step as many. With
+* the trim pins on the kit's logic cells, single mismatch samples at ss_hot
+* failed with the default 100, while the converged points are unchanged.
+.option itl1=300 itl2=300
+
 * Bond wires from the board to the chip. ngspice turns every node named gnd
 * into node 0, in subcircuits too, so the chip's ground is vss inside the
 * amplifier and chip_gnd here.
@@ -31,8 +36,9 @@ iiref 0 iref {iref_current}
 * the board, in place of the macro's vss.
 .param logic_pad=0
 * Keep these two resistors moderate. With 1 mohm and 1 Tohm the trim's
-* operating point failed at ff, 1.425 V, 85 C.
-rlogic_join chip_gnd logic_gnd {10m + logic_pad*1e9}
+* operating point failed at ff, 1.425 V, 85 C, and with 10 mohm one
+* mismatch sample's failed at ss_hot.
+rlogic_join chip_gnd logic_gnd {1 + logic_pad*1e9}
 rbond_logic 0 bond_logic {0.5 + (1 - logic_pad)*1e9}
 lbond_logic bond_logic logic_gnd 1n
 vlogic_rail logic_vdd logic_gnd {vlogic}

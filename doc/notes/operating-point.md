@@ -22,4 +22,4 @@ After the contacted ties were drawn through the bias array and the bank switches
 
 ## Logic drive of the trim pins
 
-When each trim pin was first driven by a kit `sg13g2_buf_1`, the fixture joined the logic's ground to the chip's `vss` by 1 mohm and left the logic's own ground pad open through 1 Tohm. Every operating point of the ac bench's trim search at ff, 1.425 V, 85 C (the crossing ff_hot_low) then failed, with gmin and source stepping and the transient operating point all failing. The same bench converged with the former 1 kohm drive and the new ground resistor of `lna_esd`, and still failed four operating points with the logic drive and without that resistor, so the logic's ground was the cause. Its join is now 10 mohm and its open path 1 Gohm, and the bench converges there with 14.02 dB of gain after trim, the figure of the 1 kohm drive (`signoff sim benches/crossings.toml ac --corner ff_hot_low --samples 0`, 2026-12-25).
+When each trim pin was first driven by a kit `sg13g2_buf_1`, the fixture joined the logic's ground to the chip's `vss` by 1 mohm and left the logic's own ground pad open through 1 Tohm. Every operating point of the ac bench's trim search at ff, 1.425 V, 85 C (the crossing ff_hot_low) then failed, with gmin and source stepping and the transient operating point all failing. The same bench converged with the former 1 kohm drive and the new ground resistor of `lna_esd`, and still failed four operating points with the logic drive and without that resistor, so the logic's ground was the cause. With a join of 10 mohm and an open path of 1 Gohm the bench converged there with 14.02 dB of gain after trim, the figure of the 1 kohm drive (`signoff sim benches/crossings.toml ac --corner ff_hot_low --samples 0`, 2026-12-25), but in CI the first operating point of mismatch sample 6 of the ac bench at ss_hot failed, after ngspice reported that the HBTs' temperature limiting function received NaN. The same deck converged with the 1 kohm drive, with a join of 1 ohm and with the logic tied straight to `vss`. With a join of 1 ohm, sample 10 then failed instead, as did sample 9 with a 1 Gohm shunt on every node, so the join alone is not the cause. The fixture now joins the logic's ground by 1 ohm and gives ngspice 300 iterations for the operating point and for each gmin step (`itl1` and `itl2`, 100 by default). With these, the plain run, the ten mismatch samples, both reference currents and the inputs at vcc of the ac bench at ss_hot all converge, and every run that converged before gives the same gain to the fifth decimal (run.sp of each run repeated in ngspice, 2026-12-25).
